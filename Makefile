@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, test and sign-off targets
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all netlist test signoff check clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlist
+
+# sequencer netlist
+netlist: build/rm_seq.spice
+
+build/rm_seq.spice: rtl/rm_seq.sv flow/synth.tcl flow/spice_netlist.py
+	@mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c flow/synth.tcl
+	$(PYTHON) flow/spice_netlist.py build/seq/rm_seq.json $@
+
+build/seq/rm_seq_gl.v: build/rm_seq.spice
+
+# sequencer testbench, RTL and gate level
+.PHONY: seq-tb seq-tb-gate
+
+seq-tb:
+	@set -o pipefail; tb/run_seq_tb.sh rtl | awk '{ print } $$3 != 0 { bad = 1 } END { exit bad }'
+
+seq-tb-gate: build/seq/rm_seq_gl.v
+	@set -o pipefail; tb/run_seq_tb.sh gate | awk '{ print } $$3 != 0 { bad = 1 } END { exit bad }'
+
+# tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* ------------------------------------------------------------------------------
+* harness.spice  drivers and loads around the monitor
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* analog core with its drivers
+* ------------------------------------------------------------------------------
+* Controls come from ideal sources on the bench side of kit buffers, which run on
+* their own bench supply VBENCH so that I(VDDA) holds the IP's current alone.
+.subckt bench_core VRAIL VDDA VBENCH VSS VREFSRC C0 C1 C2 C3 ENS FIRES HYSS DEC
+rvref   VREFSRC VREF 20k                                      $ reference source
+cvref   VREF VSS 2p
+xt0     TRIM0 C0 VBENCH VSS                                   sg13g2_buf_1
+xt1     TRIM1 C1 VBENCH VSS                                   sg13g2_buf_1
+xt2     TRIM2 C2 VBENCH VSS                                   sg13g2_buf_1
+xt3     TRIM3 C3 VBENCH VSS                                   sg13g2_buf_1
+xen     EN ENS VBENCH VSS                                     sg13g2_buf_1
+xfire   FIRE FIRES VBENCH VSS                                 sg13g2_buf_1
+xhys    HYS HYSS VBENCH VSS                                   sg13g2_buf_1
+xdut    VRAIL VDDA VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 EN FIRE HYS DEC
++       rousemon_core
+xload   DECB DEC VBENCH VSS                                   sg13g2_inv_1    $ sequencer flop input
+.ends bench_core
+
+* ------------------------------------------------------------------------------
+* whole monitor with its drivers
+* ------------------------------------------------------------------------------
+.subckt bench_whole VRAIL VDDA VDDD VBENCH VSS VREFSRC C0 C1 C2 C3 CLKS STARTS
++ RSTS FLAG DONE
+rvref   VREFSRC VREF 20k                                      $ reference source
+cvref   VREF VSS 2p
+xt0     TRIM0 C0 VBENCH VSS                                   sg13g2_buf_1
+xt1     TRIM1 C1 VBENCH VSS                                   sg13g2_buf_1
+xt2     TRIM2 C2 VBENCH VSS                                   sg13g2_buf_1
+xt3     TRIM3 C3 VBENCH VSS                                   sg13g2_buf_1
+xclk    CLK CLKS VBENCH VSS                                   sg13g2_buf_1
+xstart  START STARTS VBENCH VSS                               sg13g2_buf_1
+xrst    RST_N RSTS VBENCH VSS                                 sg13g2_buf_1
+xdut    VRAIL VDDA VDDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 CLK START RST_N FLAG
++       DONE rousemon
+xflag   FLAGB FLAG VBENCH VSS                                 sg13g2_inv_1
+xdone   DONEB DONE VBENCH VSS                                 sg13g2_inv_1
+.ends bench_whole
+
+* ------------------------------------------------------------------------------
+* sample requests
+* ------------------------------------------------------------------------------
+* Sample n starts at 10 us + n x 100 us with CLK rise 0; START is high for one CLK
+* period around it and CLK is gated off after five cycles. RST_N is released at
+* 2 us.
+.subckt bench_requests CLKS STARTS RSTS VSS
+vclk    CLKS VSS pwl(0 0 10u 0 10.001u {vdd} 10.5u {vdd} 10.501u 0 11u 0
++       11.001u {vdd} 11.5u {vdd} 11.501u 0 12u 0 12.001u {vdd} 12.5u {vdd}
++       12.501u 0 13u 0 13.001u {vdd} 13.5u {vdd} 13.501u 0 14u 0 14.001u {vdd}
++       14.5u {vdd} 14.501u 0 100u 0) r=0
+vstart  STARTS VSS pwl(0 0 9.5u 0 9.501u {vdd} 10.5u {vdd} 10.501u 0 100u 0) r=0
+vrst    RSTS VSS pwl(0 0 2u 0 2.001u {vdd})
+.ends bench_requests

@@ -1,0 +1,43 @@
+rousemon kickback at the tap
+* ------------------------------------------------------------------------------
+* kick.sp  tap and reference excursions while FIRE is high
+* ------------------------------------------------------------------------------
+.include ../circuit/rousemon_core.spice
+.include harness.spice
+
+* ------------------------------------------------------------------------------
+* supplies, rail and controls
+* ------------------------------------------------------------------------------
+* Two samples at 2.90 V, near balance, where regeneration is slowest. The second
+* one is measured, so that it starts from the state a real sample leaves.
+vdda    vdda    0  {vdd}
+vbench  vbench  0  {vdd}
+vrail   railsrc 0  2.9
+rrail   railsrc vrail 10
+cvrail  vrail   0  100p                             $ rail decoupling
+vref    vrefsrc 0  0.7
+vc0     c0      0  0
+vc1     c1      0  0
+vc2     c2      0  0
+vc3     c3      0  {vdd}
+ven     ens     0  pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0 101u 0 101.001u {vdd}
++                      104u {vdd} 104.001u 0)
+vfire   fires   0  pwl(0 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0 103.5u 0
++                      103.501u {vdd} 104u {vdd} 104.001u 0)
+vhys    hyss    0  0
+xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
+
+* ------------------------------------------------------------------------------
+* excursions
+* ------------------------------------------------------------------------------
+.tran 10n 104.5u 0 0.5u
+.meas tran tap_settled find v(xh.xdut.tap)  at=103.49u
+.meas tran ref_settled find v(xh.xdut.refi) at=103.49u
+.meas tran tap_high    max  v(xh.xdut.tap)  from=103.5u to=104u
+.meas tran tap_low     min  v(xh.xdut.tap)  from=103.5u to=104u
+.meas tran ref_high    max  v(xh.xdut.refi) from=103.5u to=104u
+.meas tran ref_low     min  v(xh.xdut.refi) from=103.5u to=104u
+.meas tran tap_peak_mv param='1000 * max(tap_high - tap_settled, tap_settled - tap_low)'
+.meas tran ref_peak_mv param='1000 * max(ref_high - ref_settled, ref_settled - ref_low)'
+.meas tran peak_mv     param='tap_peak_mv'
+.end

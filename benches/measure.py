@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# measure.py  searches and scores over monitor samples
+# ------------------------------------------------------------------------------
+"""Threshold searches, flag scoring and log parsing for the rousemon benches."""
+
+import math
+import re
+
+
+class MeasureError(RuntimeError):
+    """A measurement that cannot give a trustworthy figure."""
+
+
+# ------------------------------------------------------------------------------
+# log parsing
+# ------------------------------------------------------------------------------
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+def read_values(text, wanted=()):
+    """Values printed as 'name = number', the last one of each name.
+
+    A name in wanted that is missing, or printed as anything but a number, is
+    an error, since a figure built on it would be worthless.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    for name in wanted:
+        if name.lower() not in found:
+            raise MeasureError(f"no value '{name}' in the simulator's output")
+        if not math.isfinite(found[name.lower()]):
+            raise MeasureError(f"value '{name}' is not finite")
+    return found
+
+
+def logic_level(volts, supply):
+    """True or False for a settled logic node, an error for one in between."""
+    if not math.isfinite(volts) or volts < -0.2 * supply or volts > 1.2 * supply:
+        raise MeasureError(f"logic node at {volts} V on a {supply} V supply")
+    if 0.3 * supply < volts < 0.7 * supply:
+        raise MeasureError(f"logic node undecided at {volts:.3f} V on a {supply} V supply")
+    return volts > 0.5 * supply
+
+
+# ------------------------------------------------------------------------------
+# threshold search
+# ------------------------------------------------------------------------------
+def find_threshold(trips, low, high, steps, widenings=4):
+    """Rail voltage at which the monitor starts to trip, by bisection.
+
+    trips(rail) is True when a sample at that rail flags it as low. Both ends of
+    the window are simulated first. Where they agree, the window is moved by its
+    own width towards the crossing, at most `widenings` times, and a window that
+    never brackets the crossing is an error. A window whose low end passes and
+    whose high end trips is an error too, since the decision has the wrong sign.
+    Returns (threshold, evaluations).
+    """
+    if not high > low or steps < 1:
+        raise MeasureError("the search window must be ordered and take at least one step")
+    width = high - low
+    low_trips, high_trips = trips(low), trips(high)
+    evaluations = 2
+    moves = 0
+    while low_trips == high_trips:
+        if moves == widenings:
+            raise MeasureError(f"no crossing between {low:.4f} and {high:.4f} V after {moves} moves")
+        moves += 1
+        if low_trips:
+            low, low_trips = high, high_trips
+            high = high + width
+            high_trips = trips(high)
+        else:
+            high, high_trips = low, low_trips
+            low = low - width
+            low_trips = trips(low)
+        evaluations += 1
+    if not low_trips:
+        raise MeasureError(f"the decision has the wrong sign: {low:.4f} V passes and {high:.4f} V trips")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if trips(middle):
+            low = middle
+        else:
+            high = middle
+        evaluations += 1
+    return 0.5 * (low + high), evaluations
+
+
+def worst_error(points, target):
+    """(point, error) of the point whose value lies furthest from target."""
+    if not points:
+        raise MeasureError("no points to judge")
+    key = max(points, key=lambda name: abs(points[name] - target))
+    return key, abs(points[key] - target)
+
+
+# ------------------------------------------------------------------------------
+# flag scoring
+# ------------------------------------------------------------------------------
+def samples_to_trip(flags, first):
+    """Samples from the first one below threshold (counted as 1) to the flag.
+
+    flags holds FLAG after each sample. A flag that never rises gives one more
+    than the samples that were watched, so that it fails any bound on them.
+    """
+    if not 0 <= first < len(flags):
+        raise MeasureError(f"sample {first} is outside the {len(flags)} samples read")
+    for index in range(first, len(flags)):
+        if flags[index]:
+            return index - first + 1
+    return len(flags) - first + 1
+
+
+def flag_assertions(flags, start):
+    """Times FLAG was asserted from sample start on; a flag already set counts."""
+    if not 0 <= start < len(flags):
+        raise MeasureError(f"sample {start} is outside the {len(flags)} samples read")
+    count = 0
+    for index in range(start, len(flags)):
+        before = flags[index - 1] if index > start else False
+        if flags[index] and not before:
+            count += 1
+    return count
+
+
+def ideal_flags(rails, falling, rising, flagged=True):
+    """FLAG of a perfect monitor with hysteresis, one value a sample."""
+    states = []
+    for rail in rails:
+        if rail < falling:
+            flagged = True
+        elif rail > rising:
+            flagged = False
+        states.append(flagged)
+    return states
+
+
+def monitor_errors(rails, flags, falling=2.90, rising=3.00, latency=3, band=0.030, flagged=True):
+    """Samples where FLAG differs from every ideal monitor that the tolerances allow.
+
+    An ideal monitor may sit anywhere within `band` of each threshold, and the
+    flag may show its state of up to latency - 1 samples before.
+    """
+    if len(rails) != len(flags):
+        raise MeasureError(f"{len(rails)} rail values against {len(flags)} flags")
+    if latency < 1:
+        raise MeasureError("latency counts the sample itself, so it is at least 1")
+    monitors = [[flagged] + ideal_flags(rails, falling + shift, rising + shift, flagged) for shift in (-band, 0.0, band)]
+    errors = 0
+    for index, flag in enumerate(flags):
+        allowed = set()
+        for states in monitors:
+            allowed.update(states[max(0, index + 2 - latency): index + 2])
+        if flag not in allowed:
+            errors += 1
+    return errors

@@ -1,0 +1,41 @@
+rousemon average current
+* ------------------------------------------------------------------------------
+* power.sp  analog current from VDDA and VRAIL at 10 kHz
+* ------------------------------------------------------------------------------
+.include ../circuit/rousemon.spice
+.include harness.spice
+
+* ------------------------------------------------------------------------------
+* supplies and rail
+* ------------------------------------------------------------------------------
+* VDDA feeds the analog blocks alone. The sequencer runs from VDDD and the bench
+* drivers from VBENCH, so neither is counted.
+vdda    vdda    0  {vdd}
+vddd    vddd    0  {vdd}
+vbench  vbench  0  {vdd}
+vrail   railsrc 0  {vrail}
+rrail   railsrc vrail 10
+cvrail  vrail   0  100p                             $ rail decoupling
+vref    vrefsrc 0  0.7
+vc0     c0      0  0
+vc1     c1      0  0
+vc2     c2      0  0
+vc3     c3      0  {vdd}
+
+* ------------------------------------------------------------------------------
+* monitor
+* ------------------------------------------------------------------------------
+xreq    clks starts rsts 0                                    bench_requests
+xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
++       bench_whole
+
+* ------------------------------------------------------------------------------
+* samples 2 to 4
+* ------------------------------------------------------------------------------
+.tran 100n 520u 0 0.5u
+.meas tran i_vdda  avg i(vdda) from=205u to=505u
+.meas tran i_vrail avg i(vrail) from=205u to=505u
+.meas tran i_avg_na param='-(i_vdda + i_vrail) * 1e9'
+.meas tran i_vdda_na param='-i_vdda * 1e9'
+.meas tran i_vrail_na param='-i_vrail * 1e9'
+.end

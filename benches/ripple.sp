@@ -1,0 +1,38 @@
+rousemon ripple on a healthy rail
+* ------------------------------------------------------------------------------
+* ripple.sp  no flag at 3.05 V with 30 mV of 1 MHz ripple
+* ------------------------------------------------------------------------------
+.include ../circuit/rousemon.spice
+.include harness.spice
+
+* ------------------------------------------------------------------------------
+* supplies and rail
+* ------------------------------------------------------------------------------
+* Three samples at 3.3 V clear the reset flag, then twelve at 3.05 V. The ripple
+* phase puts its trough (3.02 V) on every FIRE edge, 2.5 us after rise 0.
+vdda    vdda    0  {vdd}
+vddd    vddd    0  {vdd}
+vbench  vbench  0  {vdd}
+vrail   railsrc 0  pwl(0 3.3 250u 3.3 300u 3.05 1600u 3.05)
+vripple railmid railsrc sin(0 0.03 1meg 0 0 90)
+rrail   railmid vrail 10
+cvrail  vrail   0  100p                             $ rail decoupling
+vref    vrefsrc 0  0.7
+vc0     c0      0  0
+vc1     c1      0  0
+vc2     c2      0  0
+vc3     c3      0  {vdd}
+
+* ------------------------------------------------------------------------------
+* monitor
+* ------------------------------------------------------------------------------
+xreq    clks starts rsts 0                                    bench_requests
+xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
++       bench_whole
+
+.tran 50n 1520u 0 50n
+.control
+run
+wrdata samples.txt v(starts) v(flag) v(vrail)
+.endc
+.end

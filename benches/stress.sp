@@ -1,0 +1,68 @@
+oxide and drain voltages of the sg13_hv devices
+* ------------------------------------------------------------------------------
+* stress.sp  largest terminal voltages of every sg13_hv device
+* ------------------------------------------------------------------------------
+
+.include ../circuit/rousemon_core.spice
+.include harness.spice
+
+* ------------------------------------------------------------------------------
+* supplies and controls
+* ------------------------------------------------------------------------------
+* Two samples, EN high for 3 us and low for 10 us, each fired 2.5 us after EN.
+* The operating point is the idle state, so the slow creep of the floating
+* diode drains is included.
+vdda    vdda    0  {vdd}
+vbench  vbench  0  {vdd}
+vrail   railsrc 0  {vrail}
+rrail   railsrc vrail 100                                     $ rail source impedance
+cvrail  vrail   0  10p
+vref    vrefsrc 0  0.7
+vc0     c0      0  0
+vc1     c1      0  0
+vc2     c2      0  0
+vc3     c3      0  {vdd}
+ven     ens     0  pwl(0 0 1u 0 1.01u {vdd} 4u {vdd} 4.01u 0 14u 0 14.01u {vdd}
++                      17u {vdd} 17.01u 0)
+vfire   fires   0  pwl(0 0 3.5u 0 3.51u {vdd} 4u {vdd} 4.01u 0 16.5u 0 16.51u {vdd}
++                      17u {vdd} 17.01u 0)
+vhys    hyss    0  0
+xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
+
+.tran 5n 27u
+
+* Switch gate swing
+.meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1
+.meas tran gn_rise trig v(xh.en) val={vdd/2} fall=1 targ v(xh.xdut.gn) val={vrail/2} rise=1
+.meas tran gn_fall_ns param='1e9*gn_fall'
+.meas tran gn_rise_ns param='1e9*gn_rise'
+.meas tran gn_low_v   find v(xh.xdut.gn) at=3.99u
+
+* Each device, gate oxide and drain
+* The diodes MDG and MDB have their gates on their drains, so their oxide
+* figure is the gate-source voltage alone.
+.meas tran mpg_vox max par('max(abs(v(xh.xdut.xshift.gnb)-v(vrail)),abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.gn)))')
+.meas tran mpg_vds max par('abs(v(xh.xdut.gn)-v(vrail))')
+.meas tran mpb_vox max par('max(abs(v(xh.xdut.gn)-v(vrail)),abs(v(xh.xdut.gn)-v(xh.xdut.xshift.gnb)))')
+.meas tran mpb_vds max par('abs(v(xh.xdut.xshift.gnb)-v(vrail))')
+.meas tran mdg_vox max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.gn))')
+.meas tran mdg_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.gn))')
+.meas tran mdb_vox max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.gnb))')
+.meas tran mdb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.gnb))')
+.meas tran mcg_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yg)),abs(v(vdda)-v(xh.xdut.xshift.xg)))')
+.meas tran mcg_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.xshift.yg))')
+.meas tran mcb_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yb)),abs(v(vdda)-v(xh.xdut.xshift.xb)))')
+.meas tran mcb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.yb))')
+.meas tran mng_vox max par('max(abs(v(xh.en)-0),abs(v(xh.en)-v(xh.xdut.xshift.yg)))')
+.meas tran mng_vds max par('abs(v(xh.xdut.xshift.yg)-0)')
+.meas tran mnb_vox max par('max(abs(v(xh.xdut.xshift.enb)-0),abs(v(xh.xdut.xshift.enb)-v(xh.xdut.xshift.yb)))')
+.meas tran mnb_vds max par('abs(v(xh.xdut.xshift.yb)-0)')
+.meas tran ms_vox max par('max(abs(v(xh.xdut.gn)-v(vrail)),abs(v(xh.xdut.gn)-v(xh.xdut.xdiv.mid)))')
+.meas tran ms_vds max par('abs(v(xh.xdut.xdiv.mid)-v(vrail))')
+.meas tran mc_vox max par('max(abs(v(vdda)-v(xh.xdut.xdiv.mid)),abs(v(vdda)-v(xh.xdut.xdiv.top)))')
+.meas tran mc_vds max par('abs(v(xh.xdut.xdiv.top)-v(xh.xdut.xdiv.mid))')
+
+* Worst of all
+.meas tran vox_max_v param='max(mpg_vox, max(mpb_vox, max(mdg_vox, max(mdb_vox, max(mcg_vox, max(mcb_vox, max(mng_vox, max(mnb_vox, max(ms_vox, mc_vox)))))))))'
+.meas tran vds_max_v param='max(mpg_vds, max(mpb_vds, max(mdg_vds, max(mdb_vds, max(mcg_vds, max(mcb_vds, max(mng_vds, max(mnb_vds, max(ms_vds, mc_vds)))))))))'
+.end

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mux_tree.py  gate tables of the trim mux and its replica
+# ------------------------------------------------------------------------------
+"""Types out the transmission-gate tables of rm_trimmux and of the mux replica in
+rm_refin. The rest of both files is hand-written; tests/test_mux_tree.py keeps
+the committed tables equal to this output."""
+
+import sys
+
+LEVELS = 4
+REPLICA_CODE = 8
+NMOS = "sg13_lv_nmos w=0.3u l=0.13u"
+PMOS = "sg13_lv_pmos w=0.6u l=0.13u"
+
+
+def gate(name, left, control, right, bulk, model):
+    return f"{name:<7}{left:<6}{control:<7}{right:<6}{bulk:<6}{model}"
+
+
+def table(leaves, inner, output, select):
+    """Lines of the tree, level by level; select(level, high) names a gate's drive."""
+    lines = []
+    for level in range(LEVELS):
+        count = 2 ** (LEVELS - level)
+        lines.append(f"* Level {level}" + (f", TRIM{level}" if select(level, True) == f"TRIM{level}" else ""))
+        for index in range(count):
+            left = leaves[index] if level == 0 else f"{inner[level - 1]}{index}"
+            right = output if level == LEVELS - 1 else f"{inner[level]}{index // 2}"
+            odd = index % 2 == 1
+            lines.append(gate(f"XN{level}_{index}", left, select(level, odd), right, "VSS", NMOS))
+            lines.append(gate(f"XP{level}_{index}", left, select(level, not odd), right, "VDDA", PMOS))
+        lines.append("")
+    return lines[:-1]
+
+
+def trimmux():
+    return table([f"T{index}" for index in range(16)], ["A", "B", "C"], "TAP",
+                 lambda level, high: f"TRIM{level}" if high else f"SB{level}")
+
+
+def replica():
+    bits = [(REPLICA_CODE >> level) & 1 for level in range(LEVELS)]
+    return table([f"RT{index}" for index in range(16)], ["MA", "MB", "MC"], "REFI",
+                 lambda level, high: "VDDA" if high == bool(bits[level]) else "VSS")
+
+
+if __name__ == "__main__":
+    choice = sys.argv[1] if len(sys.argv) > 1 else "trimmux"
+    print("\n".join({"trimmux": trimmux, "replica": replica}[choice]()))

@@ -1,0 +1,151 @@
+* ------------------------------------------------------------------------------
+* rm_refin.spice  source impedance replica for the reference input
+* ------------------------------------------------------------------------------
+.subckt rm_refin VREF REFI VDDA VSS
+
+* Replica string
+* The divider's own sections with both ends on VREF, so that the string
+* carries no DC current and REFI sits at VREF.
+
+* Ra, eight sections
+XRA1   VREF  SA1   VSS   rhigh w=0.5u l=158.46u
+XRA2   SA1   SA2   VSS   rhigh w=0.5u l=158.46u
+XRA3   SA2   SA3   VSS   rhigh w=0.5u l=158.46u
+XRA4   SA3   SA4   VSS   rhigh w=0.5u l=158.46u
+XRA5   SA4   SA5   VSS   rhigh w=0.5u l=158.46u
+XRA6   SA5   SA6   VSS   rhigh w=0.5u l=158.46u
+XRA7   SA6   SA7   VSS   rhigh w=0.5u l=158.46u
+XRA8   SA7   RT0   VSS   rhigh w=0.5u l=158.46u
+
+* Trim steps
+XS1    RT0   RT1   VSS   rhigh w=0.5u l=2.33u
+XS2    RT1   RT2   VSS   rhigh w=0.5u l=2.33u
+XS3    RT2   RT3   VSS   rhigh w=0.5u l=2.33u
+XS4    RT3   RT4   VSS   rhigh w=0.5u l=2.33u
+XS5    RT4   RT5   VSS   rhigh w=0.5u l=2.33u
+XS6    RT5   RT6   VSS   rhigh w=0.5u l=2.33u
+XS7    RT6   RT7   VSS   rhigh w=0.5u l=2.33u
+XS8    RT7   RT8   VSS   rhigh w=0.5u l=2.33u
+XS9    RT8   RT9   VSS   rhigh w=0.5u l=2.33u
+XS10   RT9   RT10  VSS   rhigh w=0.5u l=2.33u
+XS11   RT10  RT11  VSS   rhigh w=0.5u l=2.33u
+XS12   RT11  RT12  VSS   rhigh w=0.5u l=2.33u
+XS13   RT12  RT13  VSS   rhigh w=0.5u l=2.33u
+XS14   RT13  RT14  VSS   rhigh w=0.5u l=2.33u
+XS15   RT14  RT15  VSS   rhigh w=0.5u l=2.33u
+
+* Rb, three sections
+XRB1   RT15  SB1   VSS   rhigh w=0.5u l=124.97u
+XRB2   SB1   SB2   VSS   rhigh w=0.5u l=124.97u
+XRB3   SB2   RH    VSS   rhigh w=0.5u l=124.97u
+
+* Rh
+XRH    RH    VREF  VSS   rhigh w=0.5u l=17.785u
+
+* Hysteresis switch junction
+XMH    RH    VSS   VREF  VSS   sg13_lv_nmos w=4u l=0.13u ng=2     $ held off
+
+* Mux replica, code 8
+* The gate table below is typed out by mux_tree.py.
+* Level 0
+XN0_0  RT0   VDDA   MA0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_0  RT0   VSS    MA0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_1  RT1   VSS    MA0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_1  RT1   VDDA   MA0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_2  RT2   VDDA   MA1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_2  RT2   VSS    MA1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_3  RT3   VSS    MA1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_3  RT3   VDDA   MA1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_4  RT4   VDDA   MA2   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_4  RT4   VSS    MA2   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_5  RT5   VSS    MA2   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_5  RT5   VDDA   MA2   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_6  RT6   VDDA   MA3   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_6  RT6   VSS    MA3   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_7  RT7   VSS    MA3   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_7  RT7   VDDA   MA3   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_8  RT8   VDDA   MA4   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_8  RT8   VSS    MA4   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_9  RT9   VSS    MA4   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_9  RT9   VDDA   MA4   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_10 RT10  VDDA   MA5   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_10 RT10  VSS    MA5   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_11 RT11  VSS    MA5   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_11 RT11  VDDA   MA5   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_12 RT12  VDDA   MA6   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_12 RT12  VSS    MA6   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_13 RT13  VSS    MA6   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_13 RT13  VDDA   MA6   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_14 RT14  VDDA   MA7   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_14 RT14  VSS    MA7   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN0_15 RT15  VSS    MA7   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP0_15 RT15  VDDA   MA7   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+
+* Level 1
+XN1_0  MA0   VDDA   MB0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_0  MA0   VSS    MB0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_1  MA1   VSS    MB0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_1  MA1   VDDA   MB0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_2  MA2   VDDA   MB1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_2  MA2   VSS    MB1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_3  MA3   VSS    MB1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_3  MA3   VDDA   MB1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_4  MA4   VDDA   MB2   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_4  MA4   VSS    MB2   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_5  MA5   VSS    MB2   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_5  MA5   VDDA   MB2   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_6  MA6   VDDA   MB3   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_6  MA6   VSS    MB3   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN1_7  MA7   VSS    MB3   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP1_7  MA7   VDDA   MB3   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+
+* Level 2
+XN2_0  MB0   VDDA   MC0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP2_0  MB0   VSS    MC0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN2_1  MB1   VSS    MC0   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP2_1  MB1   VDDA   MC0   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN2_2  MB2   VDDA   MC1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP2_2  MB2   VSS    MC1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN2_3  MB3   VSS    MC1   VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP2_3  MB3   VDDA   MC1   VDDA  sg13_lv_pmos w=0.6u l=0.13u
+
+* Level 3
+XN3_0  MC0   VSS    REFI  VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP3_0  MC0   VDDA   REFI  VDDA  sg13_lv_pmos w=0.6u l=0.13u
+XN3_1  MC1   VDDA   REFI  VSS   sg13_lv_nmos w=0.3u l=0.13u
+XP3_1  MC1   VSS    REFI  VDDA  sg13_lv_pmos w=0.6u l=0.13u
+
+* Wiring, estimates
+CWT0   RT0   VSS   1f
+CWT1   RT1   VSS   1f
+CWT2   RT2   VSS   1f
+CWT3   RT3   VSS   1f
+CWT4   RT4   VSS   1f
+CWT5   RT5   VSS   1f
+CWT6   RT6   VSS   1f
+CWT7   RT7   VSS   1f
+CWT8   RT8   VSS   1f
+CWT9   RT9   VSS   1f
+CWT10  RT10  VSS   1f
+CWT11  RT11  VSS   1f
+CWT12  RT12  VSS   1f
+CWT13  RT13  VSS   1f
+CWT14  RT14  VSS   1f
+CWT15  RT15  VSS   1f
+CWH    RH    VSS   1f
+CWA0   MA0   VSS   1f
+CWA1   MA1   VSS   1f
+CWA2   MA2   VSS   1f
+CWA3   MA3   VSS   1f
+CWA4   MA4   VSS   1f
+CWA5   MA5   VSS   1f
+CWA6   MA6   VSS   1f
+CWA7   MA7   VSS   1f
+CWB0   MB0   VSS   1f
+CWB1   MB1   VSS   1f
+CWB2   MB2   VSS   1f
+CWB3   MB3   VSS   1f
+CWC0   MC0   VSS   1f
+CWC1   MC1   VSS   1f
+CWR    REFI  VSS   3f
+.ends rm_refin

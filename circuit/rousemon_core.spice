@@ -1,0 +1,14 @@
+* ------------------------------------------------------------------------------
+* rousemon_core.spice  analog core of the brown-out monitor
+* ------------------------------------------------------------------------------
+.subckt rousemon_core VRAIL VDDA VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 EN FIRE HYS DEC
+xshift  EN GN VRAIL VDDA VSS                                  rm_lshift
+xdiv    VRAIL GN VDDA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++       H VSS                                                 rm_divider
+xmux    T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++       TRIM0 TRIM1 TRIM2 TRIM3 TAP VDDA VSS                  rm_trimmux
+xhyst   H HYS VDDA VSS                                        rm_hyst
+xref    VREF REFI VDDA VSS                                    rm_refin
+xcomp   TAP REFI TAILB RST EN OP ON VDDA VSS                  rm_comparator
+xlatch  OP ON FIRE TAILB RST DEC VDDA VSS                     rm_latch
+.ends rousemon_core

@@ -1,0 +1,160 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  rousemon brown-out monitor datasheet
+.. ------------------------------------------------------------------------------
+
+rousemon brown-out monitor
+==========================
+
+1. Design
+---------
+
+rousemon watches a 3.3 V rail for the always-on domain of an SG13G2 power-management chip. Every 100 us the
+sequencer switches on a 5.5 Mohm rhigh divider from the rail through an sg13_hv PMOS, waits 2.5 us for the
+selected trim tap to settle and fires a dynamic latch comparator against a 0.7 V reference. The decision is
+latched, the divider is switched off and FLAG becomes the majority of the two previous decisions and the new one.
+A flagged rail shortens the divider by Rh, so the flag is released only above 3.00 V.
+
+The comparator is gate-and-bulk driven. Each input PMOS sits in its own n-well, and the input drives both gate and
+well, so the body transconductance adds to the gate transconductance while the pair integrates and regenerates.
+With a 0.7 V input at a 1.08 V supply the pair sees about 0.35 V of source-gate voltage, and the source-well
+junction is forward biased by about the same voltage, which lowers the threshold of the pair where headroom is
+least. The separate wells rule out a common-centroid pair in one well, so the pair is sized for offset and
+speed rather than area. The published circuit this follows is "Design of a High-Speed and Low Power CMOS
+Comparator for A/D Converters" (F. Shakibaee, A. Bijari, S. H. Zahiri, Journal of Electrical and Computer
+Engineering Innovations 9(2), 2021), section "Proposed structure", Fig. 3 and equation 8.
+
+The source is the hazard. The comparator's well current and kickback land on a tap of about 1 Mohm that was
+switched on 2.5 us before. The reference input therefore sees a replica of the tap's network (rm_refin), so that
+matched charge acts in common mode, and a weak keeper holds the tail node during settling, so that FIRE moves it
+little.
+
+2. Pins
+-------
+
+The pins are listed in the table below. VDDA and VDDD are joined at chip level and are separate pins so that the
+analog current can be measured alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VRAIL
+     - input
+     - 2.7 to 3.6 V
+     - sensed rail; feeds the divider and the level shifter
+   * - VDDA
+     - power
+     - 1.08 to 1.32 V
+     - analog supply
+   * - VDDD
+     - power
+     - 1.08 to 1.32 V
+     - sequencer supply
+   * - VSS
+     - ground
+     -
+     - ground and substrate
+   * - VREF
+     - input
+     - 0.7 V
+     - reference, driven through 20 kohm and 2 pF in every testbench
+   * - TRIM[3:0]
+     - input
+     - VDDA
+     - static trim code; code 8 is untrimmed
+   * - CLK
+     - input
+     - VDDD
+     - gated 1 MHz clock, running while START or a sample is busy
+   * - START
+     - input
+     - VDDD
+     - sample request, one CLK period around a rising edge, every 100 us
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset, active low
+   * - FLAG
+     - output
+     - VDDD
+     - high while the rail is taken to be below threshold
+   * - DONE
+     - output
+     - VDDD
+     - high when the sample is over and CLK may stop
+
+3. Operation
+------------
+
+One sample takes three and a half CLK periods, as the table below shows. After reset FLAG is high and the vote
+history is 11, so the rail is taken to be low until two samples show it good. HYS equals FLAG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Edge
+     - Action
+   * - 0
+     - rise 0, START high
+     - EN high: GN falls, divider on, tail keeper on
+   * - 2.5 us
+     - fall 2
+     - FIRE high: RST low, TAILB low, the comparator integrates and regenerates
+   * - 2.5 us + t_dec
+     - self-timed
+     - SR latch set, TAILB high, pair off; RST then clears OP and ON
+   * - 3.0 us
+     - rise 3
+     - DEC sampled, FLAG = majority(history, DEC), EN and FIRE low
+   * - 3.5 us
+     - fall 3
+     - DONE high
+
+A trim code k places the falling threshold at 2.90 V + (k - 8) x 17.2 mV before offset. The code is chosen once
+at 27 C and 1.2 V from the untrimmed threshold at code 8.
+
+4. Blocks
+---------
+
+Each block is one hand-written SPICE subcircuit in circuit/, with the reason for each size beside the device.
+The main sizes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - rm_divider
+     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um with its gate on VDDA; rhigh 0.5 um wide, Ra in
+       eight sections, 15 trim steps, Rb in three sections, Rh; about 5.5 Mohm
+   * - rm_lshift
+     - cross-coupled sg13_hv PMOS pull-ups, diode-connected sg13_hv PMOS stops in each leg with NMOS cascodes on
+       VDDA, long sg13_hv NMOS pull-downs; powers up with GN high
+   * - rm_trimmux
+     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves
+   * - rm_hyst
+     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS
+   * - rm_refin
+     - the divider's rhigh sections with both ends on VREF and a replica of the mux path at code 8
+   * - rm_comparator
+     - input PMOS 8/0.3 um, four fingers with inner shared sources, one n-well each; 30 fF MIM on each input;
+       tail switch 0.6/0.8 um; keeper 0.15/80 um; cross-coupled NMOS 1/0.5 um; reset NMOS 0.3/0.13 um
+   * - rm_latch
+     - output inverters with a threshold near 0.44 V, NAND SR latch, self-timed tail cut, RST return through a
+       kit delay cell
+   * - rm_seq
+     - SystemVerilog sequencer synthesised by Yosys to 33 kit cells (382 transistors)
+
+5. Characteristics
+------------------
+
+RESULTS
+
+6. Verification
+---------------
+
+VERIFICATION

@@ -1,0 +1,122 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their tests
+.. ------------------------------------------------------------------------------
+
+rousemon design review
+======================
+
+1. Findings
+-----------
+
+The plan was reviewed twice before design work, by reading the specification, the plan and the kit's model
+files; neither review ran a simulation. Each finding below gives the failing case, its severity, the change it
+caused and the bench or test that now covers it. Findings R1 to R12 come from the first review and S1 to S3 from
+the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - On a ramp of 16.7 mV a sample whose first sample below 2.90 V reads 2.8997 V, a threshold of 2.880 V trips
+       on the fourth sample; voting FLAG from the history alone would need a third sample even at a perfect
+       threshold.
+     - high
+     - FLAG is the majority of the two previous decisions and the new one, voted on the sampling edge. At code 8
+       the threshold must lie between 2.883 and 2.930 V at every corner.
+     - trip bench at every corner, phased at its worst (sample 8 at 2.9164 V, sample 9 at 2.8997 V); the
+       sequencer's testbench case of a perfect threshold tripping on the second sample.
+   * - R2
+     - Between samples the floating tail falls to about 0.1 V; at FIRE it jumps about 0.65 V and lifts both
+       inputs by up to 0.1 V through the source-well and overlap capacitance, starving the pair at the slow
+       corner.
+     - high
+     - A weak PMOS keeper holds the tail node while EN is high, so FIRE moves it little.
+     - decide prints the step of TAP and REFI at FIRE (fire_step_tap_*_mv, fire_step_refi_*_mv) beside
+       t_dec_ns.
+   * - R3
+     - A reference that copies only the tap's resistance decays a common charge differently from TAP, leaving an
+       error that follows the decision time and that one trim at 27 C cannot remove.
+     - high
+     - rm_refin is a string of the divider's own rhigh sections, both ends on VREF, with a replica of the mux
+       path and its off gates.
+     - trim at every corner over supply and temperature; kick prints the TAP and REFI excursions.
+   * - R4
+     - At the fast corner the forward-biased source-well junction passes about 0.4 uA into each 1 Mohm input.
+     - medium
+     - The long tail switch limits the current, so that the pair's source-gate voltage stays near 0.45 V or less;
+       shared source diffusion; the tail is cut once the latch has decided.
+     - offset and trim at the fast corner; kick at the fast corner (stretch row, printed).
+   * - R5
+     - The divider switch and one level-shifter PMOS see the whole rail, 3.6 V at the top of its range, against
+       the kit's 3.0 V safe operating values.
+     - medium
+     - A second sg13_hv PMOS below the divider switch, its gate on VDDA, keeps the off switch's drain near VDDA
+       plus a threshold. The level shifter's pull-down legs stop GN above VSS.
+     - stress bench at every corner (3.6 V rail at the fast corner) with the project's rows on the largest
+       gate-to-channel and drain-source voltage of every sg13_hv device, 3.0 V.
+   * - R6
+     - Firing 2.0 us after enable leaves 0.3 to 0.9 mV on the tap at the slow corner, which the 27 C trim does
+       not see.
+     - medium
+     - FIRE at 2.5 us and DEC at 3.0 us; the n-well to substrate junction of each input is in the schematic as
+       an estimated load.
+     - wake at every corner prints the earliest correct fire time (fire_min_ns); trim at the slow corner.
+   * - R7
+     - A tail current bound alone does not bound the decision time, because the load grows with the pair's
+       width.
+     - medium
+     - The pair stays at or under 30 um and carries at least 17 nA/um at the slow corner.
+     - decide at the slow corner.
+   * - R8
+     - Full bisections in every trim and offset run would take CI to 35 to 45 minutes.
+     - medium
+     - The trim bench computes the code from the code-8 threshold and the step and bisects each point in a
+       32 mV window, about 70 transients a run.
+     - CI wall time in the README.
+   * - R9
+     - With DEC held by the SR latch, a wake case on the same side as the sample before reads a time of zero.
+     - low
+     - Each wake case follows a sample on the other side, and the time is taken to the DEC edge.
+     - wake.
+   * - R10
+     - VRAIL up before VDDA leaves the cross-coupled shifter to settle by load, which can turn the divider on
+       into an unpowered VDDA.
+     - low
+     - The shifter is skewed to power up with GN high.
+     - start, which ramps VRAIL with VDDA at 0 V and drops VDDA with EN high, bounding I(VRAIL).
+   * - R11
+     - Kickback cannot meet its stretch row while the FIRE step and the fast-corner well current remain.
+     - low
+     - The fixes of R2 and R4.
+     - kick, a stretch row.
+   * - R12
+     - A mis-sized Rb moves the model and the transistors together, so the model's agreement cannot catch it.
+     - low
+     - The fault is caught by the threshold row and by a row on the model's predicted untrimmed threshold.
+     - Not built yet: the model and this fault stand in the open items.
+   * - S1
+     - The trim bench bisected each point inside a fixed 32 mV window, so a threshold that drifted beyond the
+       window was reported at the window's edge and the threshold rows could not fail.
+     - high
+     - Both ends of every window are simulated first. Where they agree, the window moves by its width towards
+       the crossing, at most four times, and a search that never brackets the crossing fails the bench.
+     - tests/test_measure.py, cases of a threshold above, below and out of reach of the window.
+   * - S2
+     - No row measured the release voltage, so an Rh of 17 kohm (release at 2.93 V) passed every row.
+     - medium
+     - The hyst bench bisects the rail with HYS low and high on the whole analog core at every corner.
+     - hysteresis and release rows of the project, and the planted fault of the switch driven from the wrong
+       phase.
+   * - S3
+     - A series PMOS with its gate on VSS in the level shifter's pull-down leg sees the whole 3.6 V rail across
+       its own oxide while idle.
+     - medium
+     - The series PMOS is a diode (gate on its own drain), and an NMOS cascode on VDDA keeps the diode's
+       floating drain off the switched NMOS.
+     - stress bench, project row on the largest gate-to-channel voltage, 3.0 V, at every corner.

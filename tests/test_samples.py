@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# test_samples.py  trim code and run checks of the sample benches
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import samples  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_trim_code_moves_against_the_error():
+    assert samples.trim_code(2.900) == 8
+    assert samples.trim_code(2.930) == 6
+    assert samples.trim_code(2.870) == 10
+    assert samples.trim_code(2.9085) == 8
+    assert samples.trim_code(2.9090) == 7
+
+
+def test_trim_code_is_clamped():
+    assert samples.trim_code(3.2) == 0
+    assert samples.trim_code(2.6) == 15
+
+
+def test_check_run_passes_a_clean_log():
+    samples.check_run("dec0 = 1.19e+00\nerror: measure tdec failed\n", 0, "deck")
+    samples.check_run("Error: measure  tdec  :  out of interval\n", 0, "deck")
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Error on line 3: unknown subckt\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n", 0),
+    ("simulation(s) aborted\n", 0),
+    ("all fine\n", 1),
+])
+def test_check_run_fails_a_broken_run(text, code):
+    with pytest.raises(MeasureError):
+        samples.check_run(text, code, "deck")
+
+
+def test_deck_holds_each_sample(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
+    text = sim.deck([2.95, 2.85], 5, 1.08, -40, samples.FIRE_DELAY, False, [])
+    assert ".temp -40" in text and ".temp 27" not in text
+    assert ".param vdd=1.08" in text
+    assert "vc0     c0      0  1.08" in text and "vc1     c1      0  0" in text
+    assert "vc2     c2      0  1.08" in text and "vc3     c3      0  0" in text
+    assert "5.1e-05 2.950000 5.2e-05 2.850000" in text
+    assert "0.0001035 0" in text and "0.0001035 1.08" not in text

@@ -1,0 +1,72 @@
+# rousemon
+
+rousemon is a duty-cycled brown-out monitor for the always-on domain of a power-management chip in IHP SG13G2.
+It watches a 3.3 V rail and raises FLAG when the rail falls through 2.90 V, within three samples at a 10 kHz
+sample rate, and releases it above 3.00 V. Every 100 us a sequencer switches on a megohm rhigh divider, waits
+2.5 us for its trim tap to settle and fires a gate-and-bulk-driven dynamic latch comparator against a 0.7 V
+reference. The flag is the majority of the last three decisions. The analog blocks are specified at 60 nA on
+average.
+
+```
+ VRAIL ─┬─ rm_lshift ── GN ─┐
+        │                   │  rm_divider (sg13_hv PMOS switch and cascode, rhigh string)
+        └───────────────────┴─ Ra ─ T0 ... T15 ─ Rb ─ H ─ Rh ─ VSS
+                                      │16               │
+ TRIM[3:0] ───────────────── rm_trimmux            rm_hyst ── HYS
+                                      │ TAP (about 1 Mohm)
+ VREF ── rm_refin ── REFI ──── rm_comparator ── OP/ON ── rm_latch ── DEC
+                                      ▲ TAILB, RST, EN      ▲ FIRE
+ CLK, START, RST_N ──────────────── rm_seq ── EN, FIRE, HYS, FLAG, DONE
+```
+
+## Results
+
+The table below holds the figures of the last sign-off run at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail).
+Every figure comes from the schematic, with every analog block as transistors and the sequencer as the kit's
+standard cells in the whole-circuit benches; no block is drawn yet, so no figure is extracted. The run is
+`signoff run signoff/rousemon.toml`; its full table, with the slow and fast corners and the mismatch runs, is
+build/signoff/rousemon/spec/table.md after a run, and the open items are in signoff/pending.
+
+| Row | Figure | Limit | Typical, schematic | Bench |
+|---|---|---|---|---|
+| threshold | worst error after trim | at most 30 mV | RESULT | trim |
+| trip | samples to trip | at most 3 | 2 | trip |
+| no_false_trip | flag assertions | 0 | RESULT | ripple |
+| wake | enable to decision | at most 3000 ns | RESULT | wake |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow) | 4 ns at typ | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV | RESULT | offset |
+| current | VDDA and VRAIL average | at most 60 nA | RESULT | power |
+| function_typ | samples in error | 0 | RESULT | monitor |
+| kickback (stretch) | peak at TAP | at most 1 mV | RESULT | kick |
+| hysteresis (own) | release less fall | 90 to 110 mV | 99.5 mV | hyst |
+| release (own) | rising threshold | 2.97 to 3.03 V | 2.9995 V | hyst |
+
+## Use
+
+The tools on the machine image are required: ngspice 45, Yosys with read_slang, Icarus Verilog, the IHP SG13G2
+kit under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff's last line decides: only
+`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+
+The main job builds the sequencer's transistor netlist from its RTL:
+
+    make
+
+The tests run the project's pytest cases and then `signoff run` on every configuration in signoff/, and print
+the open items:
+
+    make check
+
+CI runs `.ci/run`, which installs pytest and calls `make check`. Its last wall time on 8 cores is given in
+section 1 of the datasheet.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| circuit/ | one SPICE subcircuit a block, rousemon_core.spice and rousemon.spice above them |
+| rtl/, tb/ | the sequencer and its self-checking testbench |
+| flow/ | synthesis script and the writer of the sequencer's SPICE netlist |
+| benches/ | ngspice decks, the sample-by-sample benches and the flag scoring |
+| signoff/ | the configuration, the copied limits and the open items |
+| tests/ | pytest cases of the measurement code, test inputs and planted faults |
+| doc/ | datasheet, design review and design notes |
