@@ -31,6 +31,7 @@ FIRE_DELAY = 2.5e-6     # EN to FIRE
 SAMPLE_END = 3.0e-6     # EN and FIRE fall
 READ_AT = 2.95e-6       # decision read, before FIRE falls
 EDGE = 1e-9
+LARGEST_STEPS = ("50n", "20n")
 
 TAP_RATIO = 0.2414
 VREF = 0.7
@@ -99,20 +100,24 @@ class Simulator:
             f"vhys    hyss    0  {vdd if hys else 0:g}",
             "xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core",
             "",
-            f".tran 1n {end:.9g} 0 50n",
+            f".tran 1n {end:.9g} 0 {LARGEST_STEPS[0]}",
             *measures,
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
     def run(self, text, name):
-        self.runs += 1
-        deck = self.folder / f"{self.runs:03d}_{name}.sp"
-        log = deck.with_suffix(".log")
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        log.write_text(output)
+        """One ngspice run. A run that stops on its time step is tried once more with a finer largest step."""
+        for step in LARGEST_STEPS:
+            self.runs += 1
+            deck = self.folder / f"{self.runs:03d}_{name}.sp"
+            log = deck.with_suffix(".log")
+            deck.write_text(text.replace(f" 0 {LARGEST_STEPS[0]}\n", f" 0 {step}\n"))
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+            output = done.stdout + done.stderr
+            log.write_text(output)
+            if "Timestep too small" not in output or step == LARGEST_STEPS[-1]:
+                break
         check_run(output, done.returncode, deck.name)
         return output
 
@@ -137,10 +142,11 @@ class Simulator:
         temp = self.temp if temp is None else temp
         last = START + (len(rails) - 1) * PERIOD
         half = f"{0.5 * vdd:g}"
+        # Delays come from trig and targ, since a time printed with six digits at 100 us is only good to 1 ns.
+        window = f"{last - 0.1e-6:.9g}"
         measures = [
-            f".meas tran ten   when v(xh.en)={half}   rise=1 from={last - 0.1e-6:.9g}",
-            f".meas tran tfire when v(xh.fire)={half} rise=1 from={last - 0.1e-6:.9g}",
-            f".meas tran tdec  when v(dec)={half}     cross=1 from={last:.9g} to={last + SAMPLE_END:.9g}",
+            f".meas tran from_en   trig v(xh.en)={half} rise=1 td={window} targ v(dec)={half} cross=1 td={last:.9g}",
+            f".meas tran from_fire trig v(xh.fire)={half} rise=1 td={window} targ v(dec)={half} cross=1 td={last:.9g}",
             f".meas tran decision find v(dec) at={last + READ_AT:.9g}",
             f".meas tran tapbefore  find v(xh.xdut.tap)  at={last + fire_delay - 2e-9:.9g}",
             f".meas tran refbefore  find v(xh.xdut.refi) at={last + fire_delay - 2e-9:.9g}",
@@ -150,19 +156,19 @@ class Simulator:
             f".meas tran refmin min v(xh.xdut.refi) from={last + fire_delay:.9g} to={last + fire_delay + 20e-9:.9g}",
         ]
         output = self.run(self.deck(rails, code, vdd, temp, fire_delay, False, measures), name)
-        values = read_values(output, ["ten", "tfire", "decision", "tapbefore", "refbefore", "tapmax", "tapmin", "refmax", "refmin"])
+        values = read_values(output, ["decision", "tapbefore", "refbefore", "tapmax", "tapmin", "refmax", "refmin"])
         decision = logic_level(values["decision"], vdd)
         step = {
             "tap": max(abs(values["tapmax"] - values["tapbefore"]), abs(values["tapmin"] - values["tapbefore"])),
             "refi": max(abs(values["refmax"] - values["refbefore"]), abs(values["refmin"] - values["refbefore"])),
         }
-        if "tdec" not in values:
+        if "from_en" not in values or "from_fire" not in values or values["from_en"] > SAMPLE_END:
             return None, None, decision, step
-        return values["tdec"] - values["ten"], values["tdec"] - values["tfire"], decision, step
+        return values["from_en"], values["from_fire"], decision, step
 
-    def threshold(self, code=8, vdd=None, temp=None, centre=TARGET, steps=5, hys=False):
+    def threshold(self, code=8, vdd=None, temp=None, centre=TARGET, steps=5, hys=False, widenings=4):
         trips = self.trips(code, vdd, temp, hys)
-        return find_threshold(trips, centre - RAIL_WINDOW / 2, centre + RAIL_WINDOW / 2, steps)[0]
+        return find_threshold(trips, centre - RAIL_WINDOW / 2, centre + RAIL_WINDOW / 2, steps, widenings)[0]
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +203,9 @@ def hyst(sim):
     untrimmed = sim.threshold(8)
     code = trim_code(untrimmed)
     falling = sim.threshold(code, centre=untrimmed + (code - 8) * TRIM_STEP)
-    rising = sim.threshold(code, centre=falling + 0.1, hys=True)
+    # The release is searched over 0.1 V +- 0.29 V around the falling threshold, so that a switch of the wrong
+    # phase still gives a figure (a negative hysteresis) rather than a failed search.
+    rising = sim.threshold(code, centre=falling + 0.1, hys=True, widenings=9)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")
     print(f"falling_v = {falling:.5f}")

@@ -41,36 +41,90 @@ rousemon design notes
    A 0.15/40 um keeper drew 90 nA while EN was high. With the input capacitors in place a 0.15/80 um keeper
    (48 nA) costs only about 1 ns at the slow corner.
 
-2. Sequencer
+2. Source side
+--------------
+
+2.1 Diode stops in their own wells
+   With the level shifter's diode-connected stops in wells of their own, GN and GNB crept down to 0.2 to
+   0.45 V, which put more than 3 V across the divider switch's oxide at a 3.6 V rail. Both diodes now sit in
+   the VRAIL well, whose body effect stops GN near 1.1 to 1.2 V.
+
+2.2 Floating drain of the idle leg
+   The drain of the idle leg's diode floats up towards VRAIL, so the NMOS driven by EN would have seen 3.2 to
+   3.6 V. An sg13_hv NMOS cascode with its gate on VDDA now sits in each leg.
+
+2.3 Cascode overstress while a leg turns on
+   The cascode still saw 3.18 to 3.19 V at the fast corner as its leg turned on, because its source fell before
+   the diode drain. Each leg now ends in an inverter on VDDA whose LV PMOS lifts the cascode source to VDDA while
+   the leg is off, and a 100 fF LV MOS capacitor slows its fall, which gives 2.84 V.
+
+2.4 GNB undershoot
+   The falling GN coupled into GNB through the pull-ups' gate capacitance and took it down to about 0.5 V, which
+   put 3.1 V across the oxide of the GN pull-up. Smaller pull-ups (0.3/1.5 and 0.15/2 um) and a slower
+   pull-down bring the worst oxide voltage to 2.82 V.
+
+2.5 Pull-down too weak
+   NMOS pull-downs of 1/2 or 0.5/1 um did not flip the shifter at the typical and slow corners. They are now
+   1/1.2 um, and GN falls in 79 ns at the slow corner.
+
+2.6 Tap not settled at the slow corner
+   With 0.5/1 um mux gates the tap still held 0.40 mV of error at 2.5 us at the slow corner (time constant
+   325 ns). The gates are now 0.3/0.13 and 0.6/0.13 um, matched in rm_refin, and the tap wiring estimate is
+   1 fF, which leaves 77 uV (time constant 253 ns).
+
+2.7 VDDA lost while EN is high
+   The shifter holds GN low when VDDA is lost during a sample, because both pull-down legs turn off and the
+   cross-coupled pull-ups keep the last state; the rail then feeds the divider, 641 nA at the typical corner.
+   The skew that makes the shifter power up with GN high covers only a rail that rises before VDDA. No fix has
+   been made yet: every fix considered either draws current from the rail while EN is high or needs a detector
+   of VDDA powered from the rail. The project's row vdda_lost stays open.
+
+3. Sequencer
 ------------
 
-2.1 Wrong count with no error
+3.1 Wrong count with no error
    With ngspice's default trapezoidal integration and a 5 ns step, the sequencer's step counter counted 0, 1,
    3, 0, so the first sample had no FIRE. The same edge is right with a 1 ns step, with gear integration or with
    reltol of 1e-4; gear alone stopped with "timestep too small". Every simulation now runs with
    method=gear and reltol=1e-4, set once in the sign-off configuration.
 
-2.2 HYS and FLAG on one net
+3.2 HYS and FLAG on one net
    Yosys joins HYS and FLAG into one net, which cannot appear twice in a SPICE port list. The synthesis script
    now puts a buffer on HYS.
 
-2.3 Unknown pin directions
+3.3 Unknown pin directions
    Yosys's check reported outputs without drivers because it did not know the kit cells' pin directions. The
    script reads the typical Liberty with read_liberty -lib first.
 
-3. Benches
+4. Benches
 ----------
 
-3.1 Maximum step equal to the print step
+4.1 Maximum step equal to the print step
    A 104 us deck with `.tran 1n` ran for six minutes, because ngspice takes the print step as the largest
    step. Every deck now gives its largest step explicitly (0.5 us through idle time, 50 ns where the 1 MHz
    ripple runs).
 
-3.2 Decision depends on the time step
+4.2 Decision depends on the time step
    A sample 0.8 mV above the threshold gave opposite decisions with a 0.25 us and a 50 ns largest step, and the
    finer answer held down to 1 ns. The sample benches now run with a 50 ns largest step, which also converged in
    fewer iterations; a bisection with 0.25 us steps had put the threshold 1.1 mV low.
 
-3.3 Kit cells missing from a command bench
+4.3 Kit cells missing from a command bench
    A command bench's netlist holds only the cells listed in its bench entry, so the drivers' kit cells were
    unknown to ngspice. The sample benches now list sg13g2_buf_1 and sg13g2_inv_1 among their cells.
+
+4.4 Timestep too small in the monitor bench
+   The first monitor run stopped 2.312 ms in with "timestep too small" at the rail node, which was fed from an
+   ideal source through 10 ohm alone. The whole-circuit benches now put 100 pF of decoupling on the rail, as a
+   board would, and the run completed.
+
+4.5 Probing a port of an inner cell
+   Probing a subcircuit's port by its inner name made a floating node and broke the operating point, ngspice
+   refused v(a,b) inside max and min measures, and with a .control block the .meas lines ran twice. The stress
+   bench probes each node by its name in the level above and uses plain .meas lines with par().
+
+4.6 Operating point of the whole circuit at the slow corner
+   At ss, 1.08 V and -40 C the operating point of the whole monitor failed through gmin and source stepping,
+   although the analog core and the sequencer each converged alone. Every simulation now runs with
+   rshunt=1e12, a 1 Tohm conductance from each node to ground, which converged at once. It adds about 1 pA a
+   node, 1 uV at the megohm tap and well under 1 nA to the current figure.

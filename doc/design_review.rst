@@ -88,8 +88,10 @@ the second.
      - VRAIL up before VDDA leaves the cross-coupled shifter to settle by load, which can turn the divider on
        into an unpowered VDDA.
      - low
-     - The shifter is skewed to power up with GN high.
-     - start, which ramps VRAIL with VDDA at 0 V and drops VDDA with EN high, bounding I(VRAIL).
+     - The shifter is skewed to power up with GN high. That covers a rail rising before VDDA; the loss of VDDA
+       while EN is high still leaves the divider on (641 nA at the typical corner), and no fix is made yet.
+     - start, which ramps VRAIL with VDDA at 0 V (row rail_first, met) and drops VDDA with EN high (row
+       vdda_lost, open in the pending list).
    * - R11
      - Kickback cannot meet its stretch row while the FIRE step and the fast-corner well current remain.
      - low
