@@ -45,14 +45,4 @@ xdone   DONEB DONE VBENCH VSS                                 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * sample requests
 * ------------------------------------------------------------------------------
-* Sample n starts at 10 us + n x 100 us with CLK rise 0; START is high for one CLK
-* period around it and CLK is gated off after five cycles. RST_N is released at
-* 2 us.
-.subckt bench_requests CLKS STARTS RSTS VSS
-vclk    CLKS VSS pwl(0 0 10u 0 10.001u {vdd} 10.5u {vdd} 10.501u 0 11u 0
-+       11.001u {vdd} 11.5u {vdd} 11.501u 0 12u 0 12.001u {vdd} 12.5u {vdd}
-+       12.501u 0 13u 0 13.001u {vdd} 13.5u {vdd} 13.501u 0 14u 0 14.001u {vdd}
-+       14.5u {vdd} 14.501u 0 100u 0) r=0
-vstart  STARTS VSS pwl(0 0 9.5u 0 9.501u {vdd} 10.5u {vdd} 10.501u 0 100u 0) r=0
-vrst    RSTS VSS pwl(0 0 2u 0 2.001u {vdd})
-.ends bench_requests
+.include requests.spice

@@ -43,6 +43,12 @@ NGSPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b(?!\s*=)(?!: measure
                            r"Unable to open|^Undefined parameter|could not find a valid modelname")
 
 
+def delay_measure(name, trigger, target, level, trigger_after, target_after):
+    """A measure of the time from a rising trigger to the first crossing of the target, both at level."""
+    return (f".meas tran {name} trig {trigger} val={level} rise=1 td={trigger_after} "
+            f"targ {target} val={level} cross=1 td={target_after}")
+
+
 def check_run(output, returncode, name):
     """An error for a run that failed, whatever it printed besides."""
     problem = NGSPICE_ERROR.search(output)
@@ -145,8 +151,8 @@ class Simulator:
         # Delays come from trig and targ, since a time printed with six digits at 100 us is only good to 1 ns.
         window = f"{last - 0.1e-6:.9g}"
         measures = [
-            f".meas tran from_en   trig v(xh.en)={half} rise=1 td={window} targ v(dec)={half} cross=1 td={last:.9g}",
-            f".meas tran from_fire trig v(xh.fire)={half} rise=1 td={window} targ v(dec)={half} cross=1 td={last:.9g}",
+            delay_measure("from_en", "v(xh.en)", "v(dec)", half, window, f"{last:.9g}"),
+            delay_measure("from_fire", "v(xh.fire)", "v(dec)", half, window, f"{last:.9g}"),
             f".meas tran decision find v(dec) at={last + READ_AT:.9g}",
             f".meas tran tapbefore  find v(xh.xdut.tap)  at={last + fire_delay - 2e-9:.9g}",
             f".meas tran refbefore  find v(xh.xdut.refi) at={last + fire_delay - 2e-9:.9g}",

@@ -125,6 +125,25 @@ rousemon design notes
 
 4.6 Operating point of the whole circuit at the slow corner
    At ss, 1.08 V and -40 C the operating point of the whole monitor failed through gmin and source stepping,
-   although the analog core and the sequencer each converged alone. Every simulation now runs with
-   rshunt=1e12, a 1 Tohm conductance from each node to ground, which converged at once. It adds about 1 pA a
-   node, 1 uV at the megohm tap and well under 1 nA to the current figure.
+   although the analog core and the sequencer each converged alone. A 1 Tohm shunt from every node to ground
+   (rshunt) made it converge, but it also pulled the level shifter's idle node GNB from its diode stop near
+   1.2 V down to 0 V, after which the shifter no longer flipped at the slow corner and every sample tripped.
+   The shunt was dropped. The operating point also failed with the rail at 0 V, with ramps of the supplies
+   from 0 V over 1 us (the sequencer stopped near 0.35 V) and over 20 ns, so the whole-circuit benches now
+   start without one (uic): every node starts at 0 V, the supplies rise in 20 ns and the rail in 1 us, and the
+   level shifter and the sequencer power up as they would on the chip.
+
+4.7 Repeated sources and the time step
+   Whole-circuit runs stopped with "timestep too small" at clock edges of the sample requests: at 2.2 to 2.5 ms
+   with PWL sources repeated by r=0, and at 113 and 310 us with periodic PULSE sources. Both compute each
+   repeated edge from the period. The requests are now one PWL source each with every edge written out for
+   30 samples, typed by benches/requests.py.
+
+5. Open design weaknesses
+-------------------------
+
+5.1 Level shifter margin
+   The level shifter flips only because its idle node (GNB or GN) rests at the diode stop near 1.2 V, which
+   weakens the opposing pull-up. That level is set by a balance of femtoampere leakages. With the idle node
+   pulled to 0 V (item 4.6) the pull-down leg cannot overcome the pull-up at the slow corner. The margin must be
+   made independent of leakage before the corners are closed.

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_samples.py  trim code and run checks of the sample benches
 # ------------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,3 +52,24 @@ def test_deck_holds_each_sample(tmp_path):
     assert "vc2     c2      0  1.08" in text and "vc3     c3      0  0" in text
     assert "5.1e-05 2.950000 5.2e-05 2.850000" in text
     assert "0.0001035 0" in text and "0.0001035 1.08" not in text
+
+
+def test_delay_measure_gives_a_known_delay(tmp_path):
+    """Two PWL edges 7 ns apart, the target falling, after an earlier pulse that must be skipped."""
+    measure = samples.delay_measure("delay", "v(a)", "v(b)", "0.6", "50n", "50n")
+    deck = "\n".join([
+        "delay measure check",
+        "va a 0 pwl(0 0 10n 0 11n 1.2 20n 1.2 21n 0 100n 0 101n 1.2)",
+        "vb b 0 pwl(0 1.2 30n 1.2 31n 0 40n 0 41n 1.2 107n 1.2 108n 0)",
+        "ra a 0 1k",
+        "rb b 0 1k",
+        ".tran 0.1n 150n",
+        measure,
+        ".end",
+    ])
+    (tmp_path / "delay.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True)
+    samples.check_run(done.stdout + done.stderr, done.returncode, "delay.sp")
+    value = samples.read_values(done.stdout, ["delay"])["delay"]
+    assert value == pytest.approx(7e-9, abs=0.1e-9)

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# whole.py  runs a whole-monitor deck and scores it
+# ------------------------------------------------------------------------------
+"""Runs one of the whole-monitor decks (trip, ripple, monitor, power) with the
+models and cells that signoff gives, and prints the bench's figures.
+
+The deck itself is a plain ngspice deck in benches/. ngspice can stop a long run
+of the whole circuit with "timestep too small" at a clock edge, and a slightly
+different largest step gets past the same edge, so a run that stops that way is
+repeated with the next step of its list, at most three times in all.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flags  # noqa: E402
+from measure import MeasureError, read_values  # noqa: E402
+from samples import check_run  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STEPS = {"ripple": ("50n", "40n", "30n")}
+DEFAULT_STEPS = ("0.5u", "0.4u", "0.3u")
+TRAN = re.compile(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)(\S+)(.*)$")
+
+
+def deck_text(bench, header, netlist, step):
+    """The bench's deck with signoff's header and cells, its includes made absolute and its largest step set."""
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    body = "\n".join(lines[1:])
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f'.include "{(BENCHES / match[1]).resolve()}"', body)
+    if not TRAN.search(body):
+        raise MeasureError(f"{bench}.sp has no .tran line with a largest step")
+    body = TRAN.sub(lambda match: match[1] + step + match[3], body)
+    kit = Path(os.environ["PDK_ROOT"], KIT_CELLS)
+    return "\n".join([lines[0], header, f'.include "{netlist}"', f'.include "{kit}"', body]) + "\n"
+
+
+def run(bench, folder, header, netlist):
+    """Output of the first run that gets through, and the number of runs."""
+    steps = STEPS.get(bench, DEFAULT_STEPS)
+    for attempt, step in enumerate(steps, 1):
+        deck = folder / f"{bench}_{attempt}.sp"
+        deck.write_text(deck_text(bench, header, netlist, step))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        deck.with_suffix(".log").write_text(output)
+        if "Timestep too small" not in output or attempt == len(steps):
+            check_run(output, done.returncode, deck.name)
+            return output, attempt
+    raise MeasureError("no step was tried")
+
+
+def figures(bench, output, folder, supply):
+    if bench == "power":
+        values = read_values(output, ["i_avg_na", "i_vdda_na", "i_vrail_na"])
+        return {name: values[name] for name in ("i_vdda_na", "i_vrail_na", "i_avg_na")}
+    rails, states = flags.read_samples(folder / "samples.txt", supply)
+    for index, (rail, flag) in enumerate(zip(rails, states)):
+        print(f"sample {index:2d}: rail {rail:.4f} V, flag {int(flag)}")
+    return flags.FIGURES[bench](rails, states)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power"])
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        output, attempts = run(arguments.bench, folder, header, os.environ["SIGNOFF_NETLIST"])
+        print(f"attempts = {attempts}")
+        for name, value in figures(arguments.bench, output, folder, float(os.environ["SIGNOFF_VDD"])).items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    except KeyError as error:
+        print(f"whole.py: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (MeasureError, OSError) as error:
+        print(f"whole.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

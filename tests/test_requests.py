@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# test_requests.py  request waveforms equal their generator
+# ------------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def generated():
+    return subprocess.run([sys.executable, str(BENCHES / "requests.py")], capture_output=True, text=True, check=True).stdout
+
+
+def test_committed_file_is_generated():
+    assert (BENCHES / "requests.spice").read_text() == generated()
+
+
+def test_five_clock_rises_a_sample_one_start_each():
+    text = generated().replace("\n+", " ")
+    clock = re.search(r"vclk\s+CLKS VSS pwl\(([^)]*)\)", text)[1].split()
+    start = re.search(r"vstart\s+STARTS VSS pwl\(([^)]*)\)", text)[1].split()
+    clock_rises = [float(clock[index].rstrip("u")) for index in range(2, len(clock), 2)
+                   if clock[index + 1] == "{vdd}" and clock[index - 1] == "0"]
+    assert clock_rises[:6] == [10.001, 11.001, 12.001, 13.001, 14.001, 110.001]
+    assert len(clock_rises) == 150
+    start_rises = [float(start[index].rstrip("u")) for index in range(2, len(start), 2)
+                   if start[index + 1] == "{vdd}" and start[index - 1] == "0"]
+    assert start_rises[:2] == [9.501, 109.501] and len(start_rises) == 30
