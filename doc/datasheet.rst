@@ -152,9 +152,149 @@ The main sizes are given in the table below.
 5. Characteristics
 ------------------
 
-RESULTS
+The figures below come from the schematic, with every analog block as transistors, and were made by
+`signoff sim signoff/rousemon.toml BENCH --corner CORNER` on the commit that carries this datasheet, one bench
+at one corner (section 6 says which were run). No block is drawn yet, so no figure is extracted, although the
+specification sets the threshold, decision-time and offset rows on the extracted core. Typical is tt, 1.2 V,
+27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs
+passives and a 3.6 V rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - threshold
+     - worst error from 2.90 V after trim, 9 supply and temperature points
+     - at most 30 mV
+     - TRIM_TYP
+     - TRIM_SLOW
+     - TRIM_FAST
+   * - trip
+     - samples from the first below 2.90 V to FLAG
+     - at most 3
+     - TRIP_TYP
+     - TRIP_SLOW
+     - TRIP_FAST
+   * - no_false_trip
+     - FLAG assertions at 3.05 V with 30 mV of 1 MHz ripple
+     - 0
+     - RIPPLE_TYP
+     - RIPPLE_SLOW
+     - RIPPLE_FAST
+   * - wake
+     - EN to the DEC edge, 10 mV beyond threshold
+     - at most 3000 ns
+     - WAKE_TYP
+     - WAKE_SLOW
+     - WAKE_FAST
+   * - decision_time
+     - FIRE to DEC at 1 mV tap overdrive
+     - at most 50 ns at slow
+     - DECIDE_TYP
+     - DECIDE_SLOW
+     - DECIDE_FAST
+   * - offset_sigma
+     - tap-referred offset before trim, 30 mismatch samples
+     - at most 8 mV (stretch 5 mV)
+     - OFFSET_MC
+     - not run
+     - not run
+   * - current
+     - average of I(VDDA) and I(VRAIL) at 10 kHz
+     - at most 60 nA
+     - POWER_TYP
+     - not run
+     - not run
+   * - function
+     - samples where FLAG differs from an ideal monitor
+     - 0
+     - MONITOR_TYP
+     - MONITOR_SLOW
+     - MONITOR_FAST
+   * - kickback (stretch)
+     - largest TAP excursion while FIRE is high
+     - at most 1 mV
+     - KICK_TYP
+     - KICK_SLOW
+     - KICK_FAST
+   * - hysteresis (own)
+     - release less falling threshold at the trimmed code
+     - 90 to 110 mV
+     - HYST_TYP
+     - HYST_SLOW
+     - HYST_FAST
+   * - release (own)
+     - rising threshold at the trimmed code
+     - 2.97 to 3.03 V
+     - REL_TYP
+     - REL_SLOW
+     - REL_FAST
+   * - oxide (own)
+     - largest gate-source or gate-drain voltage of any sg13_hv device
+     - at most 3.0 V
+     - VOX_TYP
+     - VOX_SLOW
+     - VOX_FAST
+   * - drain (own)
+     - largest drain-source voltage of any sg13_hv device
+     - at most 3.0 V
+     - VDS_TYP
+     - VDS_SLOW
+     - VDS_FAST
+   * - rail_first (own)
+     - I(VRAIL) after the rail rises with VDDA at 0 V
+     - at most 10 nA
+     - UP_TYP
+     - UP_SLOW
+     - UP_FAST
+   * - vdda_lost (own)
+     - I(VRAIL) after VDDA is lost while EN is high
+     - at most 10 nA
+     - LOSS_TYP
+     - LOSS_SLOW
+     - LOSS_FAST
+
+The untrimmed threshold at code 8 lies within 1 mV of 2.90 V at every corner (trim bench), so the trim code is 8
+for the nominal circuit. The analog current at the typical corner divides into POWER_VDDA on VDDA and
+POWER_VRAIL on VRAIL, of which the divider's 600 nA for 3 us in every 100 us is 18 nA. The wake bench's earliest
+correct FIRE after EN, its margin for tap settling, is FIREMIN. The step of TAP at FIRE, which the keeper holds
+down, is STEP_TYP at the typical corner and STEP_SLOW at the slow one. The figures of the sequencer's own
+testbench are 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
+
+Two figures are plotted from these runs by doc/plots.py. The first shows the whole monitor at the typical corner
+through the function bench (monitor_typ.png); the second, the spread of the untrimmed offset over 30 mismatch
+samples (offset_typ.png).
+
+.. image:: monitor_typ.png
+.. image:: offset_typ.png
 
 6. Verification
 ---------------
 
-VERIFICATION
+Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the
+three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. The rows that are not met
+and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
+below.
+
+- No block is drawn, so no figure is extracted, and the layout checks, the extracted re-simulation and the
+  layout fault are open.
+- The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
+- The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
+- The loss of VDDA while EN is high leaves the divider on (row vdda_lost, LOSS_TYP at the typical corner).
+- The level shifter flips only while its idle node rests at its diode stop, which is set by leakage (design
+  notes, section 5).
+- Kickback, a stretch row, is far above 1 mV.
+- The shortest bench of each block has not been run at the corner crossings outside CI.
+
+Two faults are planted as patches applied to a copy: the hysteresis switch driven from the wrong phase, which
+the hysteresis row must catch, and a one-of-three vote in the sequencer, which the sequencer's testbench must
+catch. Patched by hand and simulated at the typical corner, the first gave a hysteresis of -91.5 mV and the
+second 3124 failed checks.
+
+The measurement code (searches, flag scoring, log parsing, the request and mux-table generators and the
+netlist writer) has its own pytest cases in tests/.

@@ -139,6 +139,12 @@ rousemon design notes
    repeated edge from the period. The requests are now one PWL source each with every edge written out for
    30 samples, typed by benches/requests.py.
 
+4.8 Current tolerance
+   A trim sample at ff, 1.08 V and -40 C, 1.5 mV from the threshold, stopped with "timestep too small" 6.7 ns
+   after FIRE, with a 50 ns and with a 20 ns largest step alike. With abstol raised from 1 pA to 10 pA it ran
+   through; so did trapezoidal integration and a reltol of 1e-3. Every simulation now runs with abstol=1e-11,
+   which leaves at most 10 uV of error on a 1 Mohm node.
+
 5. Open design weaknesses
 -------------------------
 

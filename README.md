@@ -21,25 +21,27 @@ average.
 
 ## Results
 
-The table below holds the figures of the last sign-off run at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail).
-Every figure comes from the schematic, with every analog block as transistors and the sequencer as the kit's
-standard cells in the whole-circuit benches; no block is drawn yet, so no figure is extracted. The run is
-`signoff run signoff/rousemon.toml`; its full table, with the slow and fast corners and the mismatch runs, is
-build/signoff/rousemon/spec/table.md after a run, and the open items are in signoff/pending.
+The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail), from the schematic with
+every analog block as transistors and, in the whole-circuit benches, the sequencer as the kit's standard cells.
+No block is drawn yet, so no figure is extracted. Each figure was made by
+`signoff sim signoff/rousemon.toml BENCH --corner typ` (the offset row with `--samples 30`), one bench at a time;
+the slow and fast corners are in section 5 of doc/datasheet.rst, and the open items in signoff/pending.
 
 | Row | Figure | Limit | Typical, schematic | Bench |
 |---|---|---|---|---|
-| threshold | worst error after trim | at most 30 mV | RESULT | trim |
-| trip | samples to trip | at most 3 | 2 | trip |
-| no_false_trip | flag assertions | 0 | RESULT | ripple |
-| wake | enable to decision | at most 3000 ns | RESULT | wake |
-| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow) | 4 ns at typ | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV | RESULT | offset |
-| current | VDDA and VRAIL average | at most 60 nA | RESULT | power |
-| function_typ | samples in error | 0 | RESULT | monitor |
-| kickback (stretch) | peak at TAP | at most 1 mV | RESULT | kick |
-| hysteresis (own) | release less fall | 90 to 110 mV | 99.5 mV | hyst |
-| release (own) | rising threshold | 2.97 to 3.03 V | 2.9995 V | hyst |
+| threshold | worst error after trim | at most 30 mV | TRIM_TYP | trim |
+| trip | samples to trip | at most 3 | TRIP_TYP | trip |
+| no_false_trip | flag assertions | 0 | RIPPLE_TYP | ripple |
+| wake | enable to decision | at most 3000 ns | WAKE_TYP | wake |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | DECIDE_TYP (DECIDE_SLOW at slow) | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | OFFSET_MC | offset |
+| current | VDDA and VRAIL average | at most 60 nA | POWER_TYP | power |
+| function_typ | samples in error | 0 | MONITOR_TYP | monitor |
+| kickback (stretch) | peak at TAP | at most 1 mV | KICK_TYP | kick |
+| hysteresis (own) | release less fall | 90 to 110 mV | HYST_TYP | hyst |
+| release (own) | rising threshold | 2.97 to 3.03 V | REL_TYP | hyst |
+| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | VOX_TYP | stress |
+| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | LOSS_TYP, open | start |
 
 ## Use
 
@@ -56,8 +58,8 @@ the open items:
 
     make check
 
-CI runs `.ci/run`, which installs pytest and calls `make check`. Its last wall time on 8 cores is given in
-section 1 of the datasheet.
+CI runs `.ci/run`, which installs pytest and calls `make check`. Its wall time on 8 cores was CI_TIME for the
+whole run, nearly all of it in `signoff run`.
 
 ## Layout of the project
 
