@@ -31,7 +31,8 @@ FIRE_DELAY = 2.5e-6     # EN to FIRE
 SAMPLE_END = 3.0e-6     # EN and FIRE fall
 READ_AT = 2.95e-6       # decision read, before FIRE falls
 EDGE = 1e-9
-LARGEST_STEPS = ("50n", "20n")
+LARGEST_STEPS = ("50n", "50n", "20n")
+METHODS = ("", "method=trap", "")
 
 TAP_RATIO = 0.2414
 VREF = 0.7
@@ -41,6 +42,12 @@ TAP_OVERDRIVE = 1e-3
 RAIL_WINDOW = 0.032
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b(?!\s*=)(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|^Undefined parameter|could not find a valid modelname")
+
+
+def variant(text, step, method):
+    """The deck with another largest step, and another integration method after the header's options."""
+    text = text.replace(f" 0 {LARGEST_STEPS[0]}\n", f" 0 {step}\n")
+    return re.sub(r"(?m)^(\.temp .*)$", lambda match: f".option {method}\n{match[1]}", text, count=1) if method else text
 
 
 def delay_measure(name, trigger, target, level, trigger_after, target_after):
@@ -113,12 +120,13 @@ class Simulator:
         return "\n".join(lines) + "\n"
 
     def run(self, text, name):
-        """One ngspice run. A run that stops on its time step is tried once more with a finer largest step."""
-        for step in LARGEST_STEPS:
+        """One ngspice run. A run that stops on its time step is tried again with trapezoidal integration, then
+        with a finer largest step."""
+        for step, method in zip(LARGEST_STEPS, METHODS):
             self.runs += 1
             deck = self.folder / f"{self.runs:03d}_{name}.sp"
             log = deck.with_suffix(".log")
-            deck.write_text(text.replace(f" 0 {LARGEST_STEPS[0]}\n", f" 0 {step}\n"))
+            deck.write_text(variant(text, step, method))
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
             output = done.stdout + done.stderr
             log.write_text(output)

@@ -9,12 +9,13 @@ oxide and drain voltages of the sg13_hv devices
 * ------------------------------------------------------------------------------
 * supplies and controls
 * ------------------------------------------------------------------------------
-* Two samples, EN high for 3 us and low for 10 us, each fired 2.5 us after EN.
-* The operating point is the idle state, so the slow creep of the floating
-* diode drains is included.
-vdda    vdda    0  {vdd}
-vbench  vbench  0  {vdd}
-vrail   railsrc 0  {vrail}
+* The run starts from zero without an operating point (uic), as after power-up:
+* supplies rise in 20 ns and the rail in 1 us, so that each level-shifter node
+* starts where the chip leaves it. Then two samples, EN high for 3 us and low
+* for 10 us, each fired 2.5 us after EN.
+vdda    vdda    0  pwl(0 0 20n {vdd})
+vbench  vbench  0  pwl(0 0 20n {vdd})
+vrail   railsrc 0  pwl(0 0 1u {vrail})
 rrail   railsrc vrail 100                                     $ rail source impedance
 cvrail  vrail   0  10p
 vref    vrefsrc 0  0.7
@@ -22,23 +23,24 @@ vc0     c0      0  0
 vc1     c1      0  0
 vc2     c2      0  0
 vc3     c3      0  {vdd}
-ven     ens     0  pwl(0 0 1u 0 1.01u {vdd} 4u {vdd} 4.01u 0 14u 0 14.01u {vdd}
-+                      17u {vdd} 17.01u 0)
-vfire   fires   0  pwl(0 0 3.5u 0 3.51u {vdd} 4u {vdd} 4.01u 0 16.5u 0 16.51u {vdd}
-+                      17u {vdd} 17.01u 0)
+ven     ens     0  pwl(0 0 5u 0 5.01u {vdd} 8u {vdd} 8.01u 0 18u 0 18.01u {vdd}
++                      21u {vdd} 21.01u 0)
+vfire   fires   0  pwl(0 0 7.5u 0 7.51u {vdd} 8u {vdd} 8.01u 0 20.5u 0 20.51u {vdd}
++                      21u {vdd} 21.01u 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-.tran 5n 27u
+.tran 5n 31u 0 5n uic
 
 * Switch gate swing
-.meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1
-.meas tran gn_rise trig v(xh.en) val={vdd/2} fall=1 targ v(xh.xdut.gn) val={vrail/2} rise=1
+.meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1 td=5u
+.meas tran gn_rise trig v(xh.en) val={vdd/2} fall=1 targ v(xh.xdut.gn) val={vrail/2} rise=1 td=8u
 .meas tran gn_fall_ns param='1e9*gn_fall'
 .meas tran gn_rise_ns param='1e9*gn_rise'
-.meas tran gn_low_v   find v(xh.xdut.gn) at=3.99u
+.meas tran gn_low_v   find v(xh.xdut.gn) at=7.99u
 
 * Each device, gate oxide and drain
+* The guard capacitors KG and KB have the oxide of MPB and MPG.
 * The diodes MDG and MDB have their gates on their drains, so their oxide
 * figure is the gate-source voltage alone.
 .meas tran mpg_vox max par('max(abs(v(xh.xdut.xshift.gnb)-v(vrail)),abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.gn)))')

@@ -6,9 +6,9 @@
 models and cells that signoff gives, and prints the bench's figures.
 
 The deck itself is a plain ngspice deck in benches/. ngspice can stop a long run
-of the whole circuit with "timestep too small" at a clock edge, and a slightly
-different largest step gets past the same edge, so a run that stops that way is
-repeated with the next step of its list, at most three times in all.
+of the whole circuit with "timestep too small" at a clock edge, so a run that
+stops that way is repeated with trapezoidal integration and then with a smaller
+largest step, three runs at most.
 """
 
 import argparse
@@ -25,12 +25,13 @@ from samples import check_run  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-STEPS = {"ripple": ("50n", "40n", "30n")}
-DEFAULT_STEPS = ("0.5u", "0.4u", "0.3u")
+STEPS = {"ripple": ("50n", "50n", "30n")}
+DEFAULT_STEPS = ("0.5u", "0.5u", "0.3u")
+METHODS = ("", "method=trap", "")
 TRAN = re.compile(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)(\S+)(.*)$")
 
 
-def deck_text(bench, header, netlist, step):
+def deck_text(bench, header, netlist, step, method=""):
     """The bench's deck with signoff's header and cells, its includes made absolute and its largest step set."""
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:])
@@ -39,15 +40,16 @@ def deck_text(bench, header, netlist, step):
         raise MeasureError(f"{bench}.sp has no .tran line with a largest step")
     body = TRAN.sub(lambda match: match[1] + step + match[3], body)
     kit = Path(os.environ["PDK_ROOT"], KIT_CELLS)
-    return "\n".join([lines[0], header, f'.include "{netlist}"', f'.include "{kit}"', body]) + "\n"
+    options = [f".option {method}"] if method else []
+    return "\n".join([lines[0], header, *options, f'.include "{netlist}"', f'.include "{kit}"', body]) + "\n"
 
 
 def run(bench, folder, header, netlist):
     """Output of the first run that gets through, and the number of runs."""
     steps = STEPS.get(bench, DEFAULT_STEPS)
-    for attempt, step in enumerate(steps, 1):
+    for attempt, (step, method) in enumerate(zip(steps, METHODS), 1):
         deck = folder / f"{bench}_{attempt}.sp"
-        deck.write_text(deck_text(bench, header, netlist, step))
+        deck.write_text(deck_text(bench, header, netlist, step, method))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(output)

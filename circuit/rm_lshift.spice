@@ -8,10 +8,18 @@ XINV   ENB   EN    VDDA  VSS   sg13g2_inv_1
 
 * Cross-coupled pull-ups
 * MPG is the stronger of the two, so that GN comes up with VRAIL while both
-* pull-downs are unpowered. Both are kept small in area, because their gate
-* capacitance couples the falling GN into GNB.
-XMPG   GN    GNB   VRAIL VRAIL sg13_hv_pmos w=0.3u  l=1.5u        $ weak
-XMPB   GNB   GN    VRAIL VRAIL sg13_hv_pmos w=0.15u l=2u          $ weaker than MPG
+* pull-downs are unpowered. After power-up the idle node starts at 0 V, below
+* its diode stop, so each pull-down leg must overcome its pull-up fully on:
+* both are long enough that a leg wins at ss, 1.08 V and -40 C.
+XMPG   GN    GNB   VRAIL VRAIL sg13_hv_pmos w=0.15u l=6u          $ 1.6 uA fully on at slow
+XMPB   GNB   GN    VRAIL VRAIL sg13_hv_pmos w=0.15u l=12u         $ half of MPG
+
+* Coupling guards
+* A falling GN couples into GNB through the long pull-ups' gate area, and GNB
+* dipped to 0.28 V at the fast corner, 3.3 V across the oxide of MPG. A MOS
+* capacitor from each node to VRAIL holds the dip to 2.7 V.
+XKG    VRAIL GN    VRAIL VRAIL sg13_hv_pmos w=2u    l=2u          $ about 18 fF while GN is low
+XKB    VRAIL GNB   VRAIL VRAIL sg13_hv_pmos w=2u    l=2u          $ same on GNB
 
 * Low-level stops
 * Each diode sits in the VRAIL well, and its body effect holds GN and GNB

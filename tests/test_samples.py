@@ -73,3 +73,12 @@ def test_delay_measure_gives_a_known_delay(tmp_path):
     samples.check_run(done.stdout + done.stderr, done.returncode, "delay.sp")
     value = samples.read_values(done.stdout, ["delay"])["delay"]
     assert value == pytest.approx(7e-9, abs=0.1e-9)
+
+
+def test_variant_overrides_method_after_the_header_options():
+    text = ".option seed=1 method=gear reltol=1e-4\n.temp 27\n.tran 1n 4u 0 50n\n"
+    trap = samples.variant(text, "50n", "method=trap")
+    assert trap.index("method=trap") > trap.index("method=gear")
+    assert trap.index("method=trap") < trap.index(".temp 27")
+    finer = samples.variant(text, "20n", "")
+    assert ".tran 1n 4u 0 20n\n" in finer and "method=trap" not in finer

@@ -43,12 +43,14 @@ def fake_ngspice(outputs):
     return run, calls
 
 
-def test_timestep_failure_is_retried_with_the_next_step(kit, monkeypatch, tmp_path):
-    run, calls = fake_ngspice(["doAnalyses: TRAN:  Timestep too small; time = 3e-4\n", "i_avg_na = 33.5\n"])
+def test_timestep_failure_is_retried_with_trap_then_a_smaller_step(kit, monkeypatch, tmp_path):
+    run, calls = fake_ngspice(["doAnalyses: TRAN:  Timestep too small; time = 3e-4\n"] * 2 + ["i_avg_na = 33.5\n"])
     monkeypatch.setattr(whole.subprocess, "run", run)
     output, attempts = whole.run("power", tmp_path, "", "cells.spice")
-    assert attempts == 2 and "i_avg_na" in output
-    assert " 0 0.5u uic" in calls[0] and " 0 0.4u uic" in calls[1]
+    assert attempts == 3 and "i_avg_na" in output
+    assert ".option method=trap" not in calls[0] and " 0 0.5u uic" in calls[0]
+    assert ".option method=trap" in calls[1] and " 0 0.5u uic" in calls[1]
+    assert ".option method=trap" not in calls[2] and " 0 0.3u uic" in calls[2]
 
 
 def test_every_step_failing_fails(kit, monkeypatch, tmp_path):
