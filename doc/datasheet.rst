@@ -132,8 +132,9 @@ The main sizes are given in the table below.
      - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um with its gate on VDDA; rhigh 0.5 um wide, Ra in
        eight sections, 15 trim steps, Rb in three sections, Rh; about 5.5 Mohm
    * - rm_lshift
-     - cross-coupled sg13_hv PMOS pull-ups, diode-connected sg13_hv PMOS stops in each leg with NMOS cascodes on
-       VDDA, long sg13_hv NMOS pull-downs; powers up with GN high
+     - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
+       leg with NMOS cascodes on VDDA, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL; powers up
+       with GN high
    * - rm_trimmux
      - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves
    * - rm_hyst
@@ -286,8 +287,6 @@ below.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
 - The loss of VDDA while EN is high leaves the divider on (row vdda_lost, LOSS_TYP at the typical corner).
-- The level shifter flips only while its idle node rests at its diode stop, which is set by leakage (design
-  notes, section 5).
 - Kickback, a stretch row, is far above 1 mV.
 - The shortest bench of each block has not been run at the corner crossings outside CI.
 

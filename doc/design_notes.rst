@@ -79,6 +79,15 @@ rousemon design notes
    been made yet: every fix considered either draws current from the rail while EN is high or needs a detector
    of VDDA powered from the rail. The project's row vdda_lost stays open.
 
+2.8 Level shifter stuck after a cold power-up
+   Started from zero, as on the chip, the shifter's idle node GNB stayed near 0 V, below its diode stop, so
+   the pull-up MPG was fully on when EN rose. At ss, 1.08 V and -40 C the pull-down leg could not overcome it,
+   GN never fell, the divider never switched on and every sample tripped. The pull-ups are now 0.15/6 and
+   0.15/12 um, weak enough that a leg wins against a fully-on pull-up at the slow corner; trip at the slow corner
+   then met its row. The longer pull-ups coupled the falling GN into GNB through their gate area, which dipped
+   to 0.28 V at the fast corner and put 3.32 V across MPG's oxide; a 2/2 um MOS capacitor from GN and from GNB
+   to VRAIL holds the worst oxide voltage to 2.66 V. The stress bench now starts from zero as well.
+
 3. Sequencer
 ------------
 
@@ -145,11 +154,8 @@ rousemon design notes
    through; so did trapezoidal integration and a reltol of 1e-3. Every simulation now runs with abstol=1e-11,
    which leaves at most 10 uV of error on a 1 Mohm node.
 
-5. Open design weaknesses
--------------------------
-
-5.1 Level shifter margin
-   The level shifter flips only because its idle node (GNB or GN) rests at the diode stop near 1.2 V, which
-   weakens the opposing pull-up. That level is set by a balance of femtoampere leakages. With the idle node
-   pulled to 0 V (item 4.6) the pull-down leg cannot overcome the pull-up at the slow corner. The margin must be
-   made independent of leakage before the corners are closed.
+4.9 Runs that still stall
+   Even with written-out edges and abstol of 10 pA, the whole-monitor run at the typical corner stalled at
+   111.5 us with a 0.5 and a 0.4 us largest step alike. The whole-monitor and sample benches now repeat a run
+   that stops on its time step, first with trapezoidal integration and then with a smaller largest step, three
+   runs at most, and print how many runs they took (attempts, transients).

@@ -58,8 +58,8 @@ the second.
      - medium
      - A second sg13_hv PMOS below the divider switch, its gate on VDDA, keeps the off switch's drain near VDDA
        plus a threshold. The level shifter's pull-down legs stop GN above VSS.
-     - stress bench at every corner (3.6 V rail at the fast corner) with the project's rows on the largest
-       gate-to-channel and drain-source voltage of every sg13_hv device, 3.0 V.
+     - stress bench at every corner (3.6 V rail at the fast corner), started from zero as after power-up, with
+       the project's rows on the largest gate-to-channel and drain-source voltage of every sg13_hv device, 3.0 V.
    * - R6
      - Firing 2.0 us after enable leaves 0.3 to 0.9 mV on the tap at the slow corner, which the 27 C trim does
        not see.
