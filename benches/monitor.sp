@@ -10,12 +10,12 @@ rousemon monitor function
 * ------------------------------------------------------------------------------
 * One rail value a sample, changed 50 us before the sample: three at 3.3 V, ten
 * down to 2.75 V, three held, ten up to 3.15 V, three held.
-* The run starts from zero without an operating point (uic): supplies rise in
-* 20 ns and the rail in 1 us, because the whole circuit's operating point did
-* not converge at the slow corner.
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
+* while the sequencer sits in reset on VDDD. The operating point of the whole
+* circuit with every supply up did not converge at the slow corner.
 vdda    vdda    0  pwl(0 0 20n {vdd})
-vddd    vddd    0  pwl(0 0 20n {vdd})
-vbench  vbench  0  pwl(0 0 20n {vdd})
+vddd    vddd    0  {vdd}
+vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3
 +       260u 3.3   261u 3.245  360u 3.245  361u 3.19   460u 3.19   461u 3.135
 +       560u 3.135 561u 3.08   660u 3.08   661u 3.025  760u 3.025  761u 2.97
@@ -40,7 +40,7 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-.tran 100n 2920u 0 0.5u uic
+.tran 100n 2920u 0 0.5u
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -10,12 +10,12 @@ rousemon average current
 * ------------------------------------------------------------------------------
 * VDDA feeds the analog blocks alone. The sequencer runs from VDDD and the bench
 * drivers from VBENCH, so neither is counted.
-* The run starts from zero without an operating point (uic): supplies rise in
-* 20 ns and the rail in 1 us, because the whole circuit's operating point did
-* not converge at the slow corner.
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
+* while the sequencer sits in reset on VDDD. The operating point of the whole
+* circuit with every supply up did not converge at the slow corner.
 vdda    vdda    0  pwl(0 0 20n {vdd})
-vddd    vddd    0  pwl(0 0 20n {vdd})
-vbench  vbench  0  pwl(0 0 20n {vdd})
+vddd    vddd    0  {vdd}
+vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u {vrail})
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
@@ -35,7 +35,7 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * ------------------------------------------------------------------------------
 * samples 2 to 4
 * ------------------------------------------------------------------------------
-.tran 100n 520u 0 0.5u uic
+.tran 100n 520u 0 0.5u
 .meas tran i_vdda  avg i(vdda) from=205u to=505u
 .meas tran i_vrail avg i(vrail) from=205u to=505u
 .meas tran i_avg_na param='-(i_vdda + i_vrail) * 1e9'

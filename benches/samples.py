@@ -31,8 +31,8 @@ FIRE_DELAY = 2.5e-6     # EN to FIRE
 SAMPLE_END = 3.0e-6     # EN and FIRE fall
 READ_AT = 2.95e-6       # decision read, before FIRE falls
 EDGE = 1e-9
-LARGEST_STEPS = ("50n", "50n", "20n")
-METHODS = ("", "method=trap", "")
+LARGEST_STEPS = ("50n", "20n")
+OPERATING_POINT_FAILED = re.compile(r"operating point could not|Transient op failed", re.I)
 
 TAP_RATIO = 0.2414
 VREF = 0.7
@@ -44,10 +44,17 @@ NGSPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b(?!\s*=)(?!: measure
                            r"Unable to open|^Undefined parameter|could not find a valid modelname")
 
 
-def variant(text, step, method):
-    """The deck with another largest step, and another integration method after the header's options."""
+def variant(text, step, method="", from_zero=False):
+    """The deck with another largest step, another integration method after the header's options, or a start
+    from zero without an operating point: supplies rising in 20 ns and the rail in 0.5 us, before the first EN."""
     text = text.replace(f" 0 {LARGEST_STEPS[0]}\n", f" 0 {step}\n")
-    return re.sub(r"(?m)^(\.temp .*)$", lambda match: f".option {method}\n{match[1]}", text, count=1) if method else text
+    if method:
+        text = re.sub(r"(?m)^(\.temp .*)$", lambda match: f".option {method}\n{match[1]}", text, count=1)
+    if from_zero:
+        text = re.sub(r"(?m)^(vdda|vbench)( +\S+ +0 +)\{vdd\}$", r"\1\2pwl(0 0 20n {vdd})", text)
+        text = re.sub(r"(?m)^(vrail +railsrc +0 +pwl\(0) ", r"\1 0 0.5u ", text)
+        text = re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", text)
+    return text
 
 
 def delay_measure(name, trigger, target, level, trigger_after, target_after):
@@ -120,17 +127,23 @@ class Simulator:
         return "\n".join(lines) + "\n"
 
     def run(self, text, name):
-        """One ngspice run. A run that stops on its time step is tried again with trapezoidal integration, then
-        with a finer largest step."""
-        for step, method in zip(LARGEST_STEPS, METHODS):
+        """One ngspice run, repeated at most twice when ngspice stalls: a run whose operating point fails starts
+        again from zero, and one that stops on its time step is tried with trapezoidal integration, then with a
+        finer largest step."""
+        fallbacks = [("50n", "method=trap", False), ("20n", "", False)]
+        step, method, from_zero = LARGEST_STEPS[0], "", False
+        for _ in range(3):
             self.runs += 1
             deck = self.folder / f"{self.runs:03d}_{name}.sp"
-            log = deck.with_suffix(".log")
-            deck.write_text(variant(text, step, method))
+            deck.write_text(variant(text, step, method, from_zero))
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
             output = done.stdout + done.stderr
-            log.write_text(output)
-            if "Timestep too small" not in output or step == LARGEST_STEPS[-1]:
+            deck.with_suffix(".log").write_text(output)
+            if OPERATING_POINT_FAILED.search(output) and not from_zero:
+                from_zero = True
+            elif "Timestep too small" in output and fallbacks:
+                step, method, _ = fallbacks.pop(0)
+            else:
                 break
         check_run(output, done.returncode, deck.name)
         return output

@@ -16,13 +16,13 @@ vrail   railsrc 0  pwl(0 0 10u {vrail})
 rrail   railsrc railc 100                                     $ rail source impedance
 cvrail  railc   0  10p
 vir     railc   vrail 0                                       $ current into the IP
-vdda    vdda    0  pwl(0 0 40u 0 41u {vdd} 60u {vdd} 61u 0)
-vbench  vbench  0  pwl(0 0 40u 0 41u {vdd} 60u {vdd} 61u 0)
-vref    vrefsrc 0  pwl(0 0 40u 0 41u 0.7 60u 0.7 61u 0)
+vdda    vdda    0  pwl(0 0 40u 0 40.02u {vdd} 60u {vdd} 60.02u 0)
+vbench  vbench  0  pwl(0 0 40u 0 40.02u {vdd} 60u {vdd} 60.02u 0)
+vref    vrefsrc 0  pwl(0 0 40u 0 40.02u 0.7 60u 0.7 60.02u 0)
 vc0     c0      0  0
 vc1     c1      0  0
 vc2     c2      0  0
-vc3     c3      0  pwl(0 0 40u 0 41u {vdd})
+vc3     c3      0  pwl(0 0 40u 0 40.02u {vdd})
 ven     ens     0  pwl(0 0 50u 0 50.01u {vdd})
 vfire   fires   0  0
 vhys    hyss    0  0

@@ -9,12 +9,11 @@ oxide and drain voltages of the sg13_hv devices
 * ------------------------------------------------------------------------------
 * supplies and controls
 * ------------------------------------------------------------------------------
-* The run starts from zero without an operating point (uic), as after power-up:
-* supplies rise in 20 ns and the rail in 1 us, so that each level-shifter node
-* starts where the chip leaves it. Then two samples, EN high for 3 us and low
-* for 10 us, each fired 2.5 us after EN.
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us, so
+* that each level-shifter node starts where the chip leaves it. Then two
+* samples, EN high for 3 us and low for 10 us, each fired 2.5 us after EN.
 vdda    vdda    0  pwl(0 0 20n {vdd})
-vbench  vbench  0  pwl(0 0 20n {vdd})
+vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u {vrail})
 rrail   railsrc vrail 100                                     $ rail source impedance
 cvrail  vrail   0  10p
@@ -30,7 +29,7 @@ vfire   fires   0  pwl(0 0 7.5u 0 7.51u {vdd} 8u {vdd} 8.01u 0 20.5u 0 20.51u {v
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-.tran 5n 31u 0 5n uic
+.tran 5n 31u 0 5n
 
 * Switch gate swing
 .meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1 td=5u

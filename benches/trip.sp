@@ -11,12 +11,12 @@ rousemon trip on a falling rail
 * Three samples at 3.3 V, then 3.00 to 2.80 V over 12 samples. The ramp starts at
 * 310.7 us so that sample 9, the first below 2.90 V, reads 2.8997 V at its FIRE
 * edge (912.5 us) and sample 8 reads 2.9164 V, the worst phase for latency.
-* The run starts from zero without an operating point (uic): supplies rise in
-* 20 ns and the rail in 1 us, because the whole circuit's operating point did
-* not converge at the slow corner.
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
+* while the sequencer sits in reset on VDDD. The operating point of the whole
+* circuit with every supply up did not converge at the slow corner.
 vdda    vdda    0  pwl(0 0 20n {vdd})
-vddd    vddd    0  pwl(0 0 20n {vdd})
-vbench  vbench  0  pwl(0 0 20n {vdd})
+vddd    vddd    0  {vdd}
+vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3 250u 3.3 310.7u 3.0 1510.7u 2.8 1600u 2.8)
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
@@ -33,7 +33,7 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-.tran 100n 1420u 0 0.5u uic
+.tran 100n 1420u 0 0.5u
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -2,13 +2,14 @@
 # ------------------------------------------------------------------------------
 # whole.py  runs a whole-monitor deck and scores it
 # ------------------------------------------------------------------------------
-"""Runs one of the whole-monitor decks (trip, ripple, monitor, power) with the
-models and cells that signoff gives, and prints the bench's figures.
+"""Runs one of the transient decks in benches/ with the models and cells that
+signoff gives, and prints the bench's figures: the flag scores of the
+whole-monitor decks, and the measures of the others as ngspice printed them.
 
-The deck itself is a plain ngspice deck in benches/. ngspice can stop a long run
-of the whole circuit with "timestep too small" at a clock edge, so a run that
-stops that way is repeated with trapezoidal integration and then with a smaller
-largest step, three runs at most.
+The deck itself is a plain ngspice deck. ngspice can stop a long run with
+"timestep too small" at a clock edge, so a run that stops that way is repeated
+with trapezoidal integration and then with half the largest step, three runs at
+most.
 """
 
 import argparse
@@ -24,11 +25,27 @@ from measure import MeasureError, read_values  # noqa: E402
 from samples import check_run  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
+WANTED = {"power": ["i_avg_na"], "stress": ["vox_max_v", "vds_max_v"], "start": ["i_up_na", "i_loss_na"],
+          "kick": ["peak_mv"]}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-STEPS = {"ripple": ("50n", "50n", "30n")}
-DEFAULT_STEPS = ("0.5u", "0.5u", "0.3u")
 METHODS = ("", "method=trap", "")
 TRAN = re.compile(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)(\S+)(.*)$")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def halved(step):
+    """Half of a SPICE time such as 0.5u or 50n, written in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(f|p|n|u|m|)s?", step.lower())
+    if not match:
+        raise MeasureError(f"can't read the largest step '{step}'")
+    return f"{float(match[1]) * SCALES[match[2]] / 2:.6g}"
+
+
+def largest_step(bench):
+    match = TRAN.search((BENCHES / f"{bench}.sp").read_text())
+    if not match:
+        raise MeasureError(f"{bench}.sp has no .tran line with a largest step")
+    return match[2]
 
 
 def deck_text(bench, header, netlist, step, method=""):
@@ -46,7 +63,8 @@ def deck_text(bench, header, netlist, step, method=""):
 
 def run(bench, folder, header, netlist):
     """Output of the first run that gets through, and the number of runs."""
-    steps = STEPS.get(bench, DEFAULT_STEPS)
+    own = largest_step(bench)
+    steps = (own, own, halved(own))
     for attempt, (step, method) in enumerate(zip(steps, METHODS), 1):
         deck = folder / f"{bench}_{attempt}.sp"
         deck.write_text(deck_text(bench, header, netlist, step, method))
@@ -60,9 +78,11 @@ def run(bench, folder, header, netlist):
 
 
 def figures(bench, output, folder, supply):
-    if bench == "power":
-        values = read_values(output, ["i_avg_na", "i_vdda_na", "i_vrail_na"])
-        return {name: values[name] for name in ("i_vdda_na", "i_vrail_na", "i_avg_na")}
+    if bench not in flags.FIGURES:
+        values = read_values(output, WANTED.get(bench, ()))
+        if not values:
+            raise MeasureError(f"{bench} printed no measure")
+        return values
     rails, states = flags.read_samples(folder / "samples.txt", supply)
     for index, (rail, flag) in enumerate(zip(rails, states)):
         print(f"sample {index:2d}: rail {rail:.4f} V, flag {int(flag)}")
@@ -71,7 +91,7 @@ def figures(bench, output, folder, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power"])
+    parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power", "stress", "start", "kick"])
     arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])

@@ -17,9 +17,11 @@ XMPB   GNB   GN    VRAIL VRAIL sg13_hv_pmos w=0.15u l=12u         $ half of MPG
 * Coupling guards
 * A falling GN couples into GNB through the long pull-ups' gate area, and GNB
 * dipped to 0.28 V at the fast corner, 3.3 V across the oxide of MPG. A MOS
-* capacitor from each node to VRAIL holds the dip to 2.7 V.
+* capacitor from each node to VRAIL holds the dip. GN's is the larger, so that
+* at power-up GN follows the rail ahead of GNB, which keeps the divider off
+* while VDDA is still at 0 V.
 XKG    VRAIL GN    VRAIL VRAIL sg13_hv_pmos w=2u    l=2u          $ about 18 fF while GN is low
-XKB    VRAIL GNB   VRAIL VRAIL sg13_hv_pmos w=2u    l=2u          $ same on GNB
+XKB    VRAIL GNB   VRAIL VRAIL sg13_hv_pmos w=1u    l=1u          $ a quarter of KG
 
 * Low-level stops
 * Each diode sits in the VRAIL well, and its body effect holds GN and GNB

@@ -133,8 +133,8 @@ The main sizes are given in the table below.
        eight sections, 15 trim steps, Rb in three sections, Rh; about 5.5 Mohm
    * - rm_lshift
      - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
-       leg with NMOS cascodes on VDDA, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL; powers up
-       with GN high
+       leg with NMOS cascodes on VDDA, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL (2/2 um on GN,
+       1/1 um on GNB); powers up with GN high
    * - rm_trimmux
      - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves
    * - rm_hyst

@@ -85,8 +85,12 @@ rousemon design notes
    GN never fell, the divider never switched on and every sample tripped. The pull-ups are now 0.15/6 and
    0.15/12 um, weak enough that a leg wins against a fully-on pull-up at the slow corner; trip at the slow corner
    then met its row. The longer pull-ups coupled the falling GN into GNB through their gate area, which dipped
-   to 0.28 V at the fast corner and put 3.32 V across MPG's oxide; a 2/2 um MOS capacitor from GN and from GNB
-   to VRAIL holds the worst oxide voltage to 2.66 V. The stress bench now starts from zero as well.
+   to 0.28 V at the fast corner and put 3.32 V across MPG's oxide. A MOS capacitor on each node to VRAIL now
+   holds the dip. With equal capacitors the shifter lost its power-up skew, and a rail rising with VDDA at 0 V
+   switched the divider on (616 nA at the fast corner); with GNB's capacitor to VSS instead, GNB stayed near
+   0 V after power-up and put 3.07 V across MPG's oxide at the typical corner. GN's capacitor is now 2/2 um and
+   GNB's 1/1 um, both to VRAIL, which keeps the skew and gives a worst oxide voltage of 2.91 V at the fast
+   corner. The stress bench now starts from zero as well.
 
 3. Sequencer
 ------------
@@ -137,10 +141,11 @@ rousemon design notes
    although the analog core and the sequencer each converged alone. A 1 Tohm shunt from every node to ground
    (rshunt) made it converge, but it also pulled the level shifter's idle node GNB from its diode stop near
    1.2 V down to 0 V, after which the shifter no longer flipped at the slow corner and every sample tripped.
-   The shunt was dropped. The operating point also failed with the rail at 0 V, with ramps of the supplies
-   from 0 V over 1 us (the sequencer stopped near 0.35 V) and over 20 ns, so the whole-circuit benches now
-   start without one (uic): every node starts at 0 V, the supplies rise in 20 ns and the rail in 1 us, and the
-   level shifter and the sequencer power up as they would on the chip.
+   The shunt was dropped. The operating point also failed with the rail at 0 V, and runs that ramped every
+   supply from 0 V stalled near 0.4 V at the slow corner, in the sequencer's cells. The whole-circuit benches
+   now keep VDDD and the bench drivers' supply up, with the sequencer in reset, and power the analog blocks up
+   from zero, VDDA in 20 ns and the rail in 1 us. That operating point converges, and the level shifter powers
+   up as it would on the chip.
 
 4.7 Repeated sources and the time step
    Whole-circuit runs stopped with "timestep too small" at clock edges of the sample requests: at 2.2 to 2.5 ms
@@ -156,6 +161,8 @@ rousemon design notes
 
 4.9 Runs that still stall
    Even with written-out edges and abstol of 10 pA, the whole-monitor run at the typical corner stalled at
-   111.5 us with a 0.5 and a 0.4 us largest step alike. The whole-monitor and sample benches now repeat a run
-   that stops on its time step, first with trapezoidal integration and then with a smaller largest step, three
-   runs at most, and print how many runs they took (attempts, transients).
+   111.5 us with a 0.5 and a 0.4 us largest step alike, and one trim sample at ss, 1.32 V and 27 C failed its
+   operating point. The whole-monitor and sample benches now repeat a run that stops on its time step, first
+   with trapezoidal integration and then with a smaller largest step; a sample whose operating point fails
+   starts again from zero, with supplies rising in 20 ns and the rail in 0.5 us before its EN. Three runs at
+   most are made, and the benches print how many they took (attempts, transients).

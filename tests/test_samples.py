@@ -82,3 +82,45 @@ def test_variant_overrides_method_after_the_header_options():
     assert trap.index("method=trap") < trap.index(".temp 27")
     finer = samples.variant(text, "20n", "")
     assert ".tran 1n 4u 0 20n\n" in finer and "method=trap" not in finer
+
+
+def test_variant_from_zero_ramps_supplies_and_rail():
+    text = ("vdda    vdda    0  {vdd}\nvbench  vbench  0  {vdd}\nvrail   railsrc 0  pwl(0 2.900000)\n"
+            ".temp 27\n.tran 1n 4.2e-06 0 50n\n")
+    cold = samples.variant(text, "50n", "", True)
+    assert "vdda    vdda    0  pwl(0 0 20n {vdd})" in cold
+    assert "vbench  vbench  0  pwl(0 0 20n {vdd})" in cold
+    assert "vrail   railsrc 0  pwl(0 0 0.5u 2.900000)" in cold
+    assert ".tran 1n 4.2e-06 0 50n uic" in cold
+    assert samples.variant(text, "50n") == text
+
+
+def fake_ngspice(outputs):
+    decks = []
+
+    def run(command, cwd, capture_output, text):
+        decks.append(Path(cwd, command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, outputs[len(decks) - 1], "")
+    return run, decks
+
+
+def test_run_starts_from_zero_after_a_failed_operating_point(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
+    run, decks = fake_ngspice(["Error: Transient op failed, timestep too small\n", "dec0 = 1.2\n"])
+    monkeypatch.setattr(samples.subprocess, "run", run)
+    output = sim.run(sim.deck([2.9], 8, 1.2, 27, samples.FIRE_DELAY, False, []), "step")
+    assert "dec0" in output and len(decks) == 2
+    assert " uic" not in decks[0] and " uic" in decks[1]
+
+
+def test_run_gives_up_after_three_stalls(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
+    run, decks = fake_ngspice(["doAnalyses: TRAN:  Timestep too small\n"] * 3)
+    monkeypatch.setattr(samples.subprocess, "run", run)
+    with pytest.raises(MeasureError):
+        sim.run(sim.deck([2.9], 8, 1.2, 27, samples.FIRE_DELAY, False, []), "step")
+    assert "method=trap" in decks[1] and " 0 20n\n" in decks[2]

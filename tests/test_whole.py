@@ -24,7 +24,7 @@ def test_deck_takes_header_cells_and_step(kit):
     assert lines[1:3] == [".temp -40", ".param vdd=1.08"]
     assert '.include "/run/cells.spice"' in lines
     assert f'.include "{whole.BENCHES.parent / "circuit" / "rousemon.spice"}"' in lines
-    assert ".tran 100n 1420u 0 0.3u uic" in lines
+    assert ".tran 100n 1420u 0 0.3u" in lines
 
 
 def test_deck_without_largest_step_fails(kit, monkeypatch, tmp_path):
@@ -48,9 +48,9 @@ def test_timestep_failure_is_retried_with_trap_then_a_smaller_step(kit, monkeypa
     monkeypatch.setattr(whole.subprocess, "run", run)
     output, attempts = whole.run("power", tmp_path, "", "cells.spice")
     assert attempts == 3 and "i_avg_na" in output
-    assert ".option method=trap" not in calls[0] and " 0 0.5u uic" in calls[0]
-    assert ".option method=trap" in calls[1] and " 0 0.5u uic" in calls[1]
-    assert ".option method=trap" not in calls[2] and " 0 0.3u uic" in calls[2]
+    assert ".option method=trap" not in calls[0] and " 0 0.5u\n" in calls[0]
+    assert ".option method=trap" in calls[1] and " 0 0.5u\n" in calls[1]
+    assert ".option method=trap" not in calls[2] and " 0 2.5e-07\n" in calls[2]
 
 
 def test_every_step_failing_fails(kit, monkeypatch, tmp_path):
@@ -67,3 +67,18 @@ def test_other_errors_are_not_retried(kit, monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         whole.run("power", tmp_path, "", "cells.spice")
     assert len(calls) == 1
+
+
+def test_halved_reads_spice_times():
+    assert whole.halved("0.5u") == "2.5e-07"
+    assert whole.halved("50n") == "2.5e-08"
+    assert whole.halved("5n") == "2.5e-09"
+    with pytest.raises(MeasureError):
+        whole.halved("fast")
+
+
+def test_measures_pass_through_and_missing_ones_fail(tmp_path):
+    values = whole.figures("stress", "vox_max_v = 2.66\nvds_max_v = 2.82\nmpg_vox = 2.1\n", tmp_path, 1.2)
+    assert values["vox_max_v"] == pytest.approx(2.66) and values["vds_max_v"] == pytest.approx(2.82)
+    with pytest.raises(MeasureError):
+        whole.figures("stress", "vox_max_v = 2.66\n", tmp_path, 1.2)
