@@ -153,12 +153,15 @@ The main sizes are given in the table below.
 5. Characteristics
 ------------------
 
-The figures below come from the schematic, with every analog block as transistors, and were made by
-`signoff sim signoff/rousemon.toml BENCH --corner CORNER` on the commit that carries this datasheet, one bench
-at one corner (section 6 says which were run). No block is drawn yet, so no figure is extracted, although the
-specification sets the threshold, decision-time and offset rows on the extracted core. Typical is tt, 1.2 V,
-27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs
-passives and a 3.6 V rail.
+The figures below come from the schematic, with every analog block as transistors and, in the whole-monitor
+benches, the sequencer as kit cells. They were made by `signoff run signoff/rousemon.toml` in `.ci/run` on a clean
+clone, on the commit before the one that adds the fourth retry of the whole-monitor benches. In that run the
+function bench stalled in all three of its runs at the typical and slow corners; the fourth run, the same deck
+with abstol of 100 pA simulated by hand, stalled at 112 us at the typical corner too, so the function rows stand
+open in signoff/pending. No block is drawn
+yet, so no figure is extracted, although the specification sets the threshold, decision-time and offset rows on
+the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a
+2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V rail.
 
 .. list-table::
    :header-rows: 1
@@ -172,106 +175,107 @@ passives and a 3.6 V rail.
    * - threshold
      - worst error from 2.90 V after trim, 9 supply and temperature points
      - at most 30 mV
-     - TRIM_TYP
-     - TRIM_SLOW
-     - TRIM_FAST
+     - 1 mV
+     - 2 mV
+     - 1 mV
    * - trip
      - samples from the first below 2.90 V to FLAG
      - at most 3
-     - TRIP_TYP
-     - TRIP_SLOW
-     - TRIP_FAST
+     - 2
+     - 3
+     - 2
    * - no_false_trip
      - FLAG assertions at 3.05 V with 30 mV of 1 MHz ripple
      - 0
-     - RIPPLE_TYP
-     - RIPPLE_SLOW
-     - RIPPLE_FAST
+     - 0
+     - 0
+     - 0
    * - wake
      - EN to the DEC edge, 10 mV beyond threshold
      - at most 3000 ns
-     - WAKE_TYP
-     - WAKE_SLOW
-     - WAKE_FAST
+     - 2504 ns
+     - 2519 ns
+     - 2503 ns
    * - decision_time
      - FIRE to DEC at 1 mV tap overdrive
      - at most 50 ns at slow
-     - DECIDE_TYP
-     - DECIDE_SLOW
-     - DECIDE_FAST
+     - not run
+     - 19.36 ns
+     - not run
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - OFFSET_MC
+     - 3.36 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - POWER_TYP
+     - 34.21 nA
      - not run
      - not run
    * - function
      - samples where FLAG differs from an ideal monitor
      - 0
-     - MONITOR_TYP
-     - MONITOR_SLOW
-     - MONITOR_FAST
+     - not measured (simulator stall)
+     - not measured (simulator stall)
+     - 0
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - KICK_TYP
-     - KICK_SLOW
-     - KICK_FAST
+     - 40.97 mV
+     - 22.23 mV
+     - 57.08 mV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
-     - HYST_TYP
-     - HYST_SLOW
-     - HYST_FAST
+     - 100.5 mV
+     - 100.5 mV
+     - 99.5 mV
    * - release (own)
      - rising threshold at the trimmed code
      - 2.97 to 3.03 V
-     - REL_TYP
-     - REL_SLOW
-     - REL_FAST
+     - 3.001 V
+     - 3.002 V
+     - 3.001 V
    * - oxide (own)
      - largest gate-source or gate-drain voltage of any sg13_hv device
      - at most 3.0 V
-     - VOX_TYP
-     - VOX_SLOW
-     - VOX_FAST
+     - 2.427 V
+     - 1.778 V
+     - 2.913 V
    * - drain (own)
      - largest drain-source voltage of any sg13_hv device
      - at most 3.0 V
-     - VDS_TYP
-     - VDS_SLOW
-     - VDS_FAST
+     - 2.446 V
+     - 2.076 V
+     - 2.913 V
    * - rail_first (own)
      - I(VRAIL) after the rail rises with VDDA at 0 V
      - at most 10 nA
-     - UP_TYP
-     - UP_SLOW
-     - UP_FAST
+     - 0.005104 nA
+     - 0.007709 nA
+     - 0.2233 nA
    * - vdda_lost (own)
      - I(VRAIL) after VDDA is lost while EN is high
      - at most 10 nA
-     - LOSS_TYP
-     - LOSS_SLOW
-     - LOSS_FAST
+     - 641.4 nA
+     - 341.9 nA
+     - 1194 nA
 
 The untrimmed threshold at code 8 lies within 1 mV of 2.90 V at every corner (trim bench), so the trim code is 8
-for the nominal circuit. The analog current at the typical corner divides into POWER_VDDA on VDDA and
-POWER_VRAIL on VRAIL, of which the divider's 600 nA for 3 us in every 100 us is 18 nA. The wake bench's earliest
-correct FIRE after EN, its margin for tap settling, is FIREMIN. The step of TAP at FIRE, which the keeper holds
-down, is STEP_TYP at the typical corner and STEP_SLOW at the slow one. The figures of the sequencer's own
-testbench are 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
+for the nominal circuit. Over the 30 mismatch samples of threshold_mc the worst error after trim was 12 mV. The
+analog current at the typical corner divides into 11.38 nA on VDDA and 22.83 nA on VRAIL, of which the
+divider's 600 nA for 3 us in every 100 us is 18 nA. The wake bench's earliest correct FIRE after EN, its margin
+for tap settling, is 1211 ns at the typical corner, 1758 ns at the slow and 742.2 ns at the fast one. The step
+of TAP at FIRE, which the keeper holds down, is 29.48 mV at the slow corner. The sequencer's own testbench gives
+0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
 
-Two figures are plotted from these runs by doc/plots.py. The first shows the whole monitor at the typical corner
-through the function bench (monitor_typ.png); the second, the spread of the untrimmed offset over 30 mismatch
-samples (offset_typ.png).
+Two figures are plotted by doc/plots.py from the same CI run: the whole monitor through the function bench at the
+fast corner (monitor_fast.png), and the spread of the untrimmed offset over its 30 mismatch samples at the
+typical corner (offset_typ.png).
 
-.. image:: monitor_typ.png
+.. image:: monitor_fast.png
 .. image:: offset_typ.png
 
 6. Verification
@@ -286,7 +290,9 @@ below.
   layout fault are open.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
-- The loss of VDDA while EN is high leaves the divider on (row vdda_lost, LOSS_TYP at the typical corner).
+- The function rows are not measured at the typical and slow corners, because ngspice stops the whole-monitor
+  run there with "timestep too small" in every retry (design notes, item 4.9).
+- The loss of VDDA while EN is high leaves the divider on (row vdda_lost, 641.4 nA at the typical corner).
 - Kickback, a stretch row, is far above 1 mV.
 - The shortest bench of each block has not been run at the corner crossings outside CI.
 

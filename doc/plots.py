@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Draws the datasheet's PNG figures from the folders that `signoff sim` leaves.
 
-    python3 doc/plots.py monitor RUN/spec/monitor/typ/samples.txt doc/monitor_typ.png
-    python3 doc/plots.py offset  RUN/spec/offset doc/offset_typ.png
+    python3 doc/plots.py monitor RUN/spec/monitor/fast/samples.txt doc/monitor_fast.png fast
+    python3 doc/plots.py offset  RUN/spec/offset doc/offset_typ.png typical
 """
 
 import re
@@ -24,7 +24,7 @@ SIZE = (6.4, 3.6)
 DPI = 90
 
 
-def monitor(samples, output):
+def monitor(samples, output, corner):
     times, _, flags, rails = read_columns(samples)
     figure, rail_axis = plt.subplots(figsize=SIZE)
     milliseconds = [1e3 * time for time in times]
@@ -37,12 +37,12 @@ def monitor(samples, output):
     flag_axis.plot(milliseconds, flags, color="tab:red", linewidth=1.0, label="FLAG")
     flag_axis.set_ylabel("FLAG (V)")
     flag_axis.set_ylim(-0.1, 1.5)
-    rail_axis.set_title("Whole monitor, typical corner, schematic")
+    rail_axis.set_title(f"Whole monitor, {corner} corner, schematic")
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 
 
-def offset(folder, output):
+def offset(folder, output, corner):
     values = []
     for log in sorted(Path(folder).glob("*_sample_*/command.log")):
         match = re.search(r"(?m)^vos_mv = (\S+)$", log.read_text())
@@ -57,12 +57,12 @@ def offset(folder, output):
     axis.hist(values, bins=12, color="tab:blue", edgecolor="white")
     axis.set_xlabel("tap-referred offset before trim (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"{len(values)} mismatch samples, typical corner, schematic: sigma {sigma:.2f} mV")
+    axis.set_title(f"{len(values)} mismatch samples, {corner} corner, schematic: sigma {sigma:.2f} mV")
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("monitor", "offset"):
+    if len(sys.argv) != 5 or sys.argv[1] not in ("monitor", "offset"):
         raise SystemExit(__doc__)
-    {"monitor": monitor, "offset": offset}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"monitor": monitor, "offset": offset}[sys.argv[1]](sys.argv[2], sys.argv[3], sys.argv[4])

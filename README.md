@@ -23,25 +23,27 @@ average.
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail), from the schematic with
 every analog block as transistors and, in the whole-circuit benches, the sequencer as the kit's standard cells.
-No block is drawn yet, so no figure is extracted. Each figure was made by
-`signoff sim signoff/rousemon.toml BENCH --corner typ` (the offset row with `--samples 30`), one bench at a time;
-the slow and fast corners are in section 5 of doc/datasheet.rst, and the open items in signoff/pending.
+No block is drawn yet, so no figure is extracted. The figures come from `signoff run signoff/rousemon.toml` in
+`.ci/run` on a clean clone of the commit before the last, which differs from it only in the whole-monitor
+benches' fourth retry and the documents. The function row is not measured at the typical corner: ngspice
+stopped its run with "timestep too small" in every retry, and the row stands open in signoff/pending. The slow
+and fast corners are in section 5 of doc/datasheet.rst.
 
 | Row | Figure | Limit | Typical, schematic | Bench |
 |---|---|---|---|---|
-| threshold | worst error after trim | at most 30 mV | TRIM_TYP | trim |
-| trip | samples to trip | at most 3 | TRIP_TYP | trip |
-| no_false_trip | flag assertions | 0 | RIPPLE_TYP | ripple |
-| wake | enable to decision | at most 3000 ns | WAKE_TYP | wake |
-| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | DECIDE_TYP (DECIDE_SLOW at slow) | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | OFFSET_MC | offset |
-| current | VDDA and VRAIL average | at most 60 nA | POWER_TYP | power |
-| function_typ | samples in error | 0 | MONITOR_TYP | monitor |
-| kickback (stretch) | peak at TAP | at most 1 mV | KICK_TYP | kick |
-| hysteresis (own) | release less fall | 90 to 110 mV | HYST_TYP | hyst |
-| release (own) | rising threshold | 2.97 to 3.03 V | REL_TYP | hyst |
-| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | VOX_TYP | stress |
-| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | LOSS_TYP, open | start |
+| threshold | worst error after trim | at most 30 mV | 1 mV | trim |
+| trip | samples to trip | at most 3 | 2 | trip |
+| no_false_trip | flag assertions | 0 | 0 | ripple |
+| wake | enable to decision | at most 3000 ns | 2504 ns | wake |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 19.36 ns at the slow corner, its only corner | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 3.36 mV | offset |
+| current | VDDA and VRAIL average | at most 60 nA | 34.21 nA | power |
+| function_typ | samples in error | 0 | not measured: ngspice stalls in every retry (0 at the fast corner) | monitor |
+| kickback (stretch) | peak at TAP | at most 1 mV | 40.97 mV | kick |
+| hysteresis (own) | release less fall | 90 to 110 mV | 100.5 mV | hyst |
+| release (own) | rising threshold | 2.97 to 3.03 V | 3.001 V | hyst |
+| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.427 V | stress |
+| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 641.4 nA, open | start |
 
 ## Use
 
@@ -58,8 +60,10 @@ the open items:
 
     make check
 
-CI runs `.ci/run`, which installs pytest and calls `make check`. Its wall time on 8 cores was CI_TIME for the
-whole run, nearly all of it in `signoff run`.
+CI runs `.ci/run`, which installs pytest and calls `make check`. On 8 cores the run of the commit before the last
+took about 56 minutes, 51 of them in the specification's benches. It ended SIGNOFF FAIL only because the
+function bench stalled at the typical and slow corners; the last commit adds a fourth retry and lists the
+function rows in signoff/pending, where they stand until the stall is mended.
 
 ## Layout of the project
 
