@@ -161,12 +161,14 @@ rousemon design notes
 
 4.9 Runs that still stall
    Even with written-out edges and abstol of 10 pA, whole-monitor runs stall now and then: at the typical corner
-   at 111.5 us, 1.61 ms and 2.41 ms, and at the slow corner at 812.5 us, the FIRE edge of sample 8, with a
-   0.5 and a 0.25 us largest step alike, while trapezoidal integration stalled 8 ns into the power-up. One trim
+   at 1.61 ms with gear integration, 2.41 ms with trapezoidal and 511 us with half the largest step, and at the
+   slow corner at 812.5 us, the FIRE edge of sample 8, with a 0.5 and a 0.25 us largest step alike, while
+   trapezoidal integration stalled 8 ns into the power-up. One trim
    sample at ss, 1.32 V and 27 C failed its operating point. A current tolerance of 100 pA got the slow run past
    812.5 us, where reltol of 1e-3, gmin of 10 pS and a 1 kohm drive of TRIM in place of the kit buffers did not.
    The whole-monitor benches now repeat a run that stops on its time step with trapezoidal integration, then
    with half the largest step, then with abstol of 100 pA (0.1 mV at the megohm tap), four runs at most. The
    sample benches repeat a stalled run with trapezoidal integration and then a finer step, and start a sample
    whose operating point fails again from zero, with the supplies rising in 20 ns and the rail in 0.5 us before
-   its EN. Both print how many runs they took (attempts, transients).
+   its EN. Both print how many runs they took (attempts, transients). The fourth run still stalls at the
+   typical corner (112 us, run by hand), so the function rows stay open until the stall is understood.
