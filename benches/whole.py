@@ -9,7 +9,7 @@ whole-monitor decks, and the measures of the others as ngspice printed them.
 The deck itself is a plain ngspice deck. ngspice can stop a long run with
 "timestep too small" at a clock edge, so a run that stops that way is repeated
 with trapezoidal integration, then with half the largest step, then with a
-current tolerance of 100 pA, four runs at most.
+current tolerance of 100 pA, then with reltol of 3e-4, five runs at most.
 """
 
 import argparse
@@ -28,7 +28,7 @@ BENCHES = Path(__file__).resolve().parent
 WANTED = {"power": ["i_avg_na"], "stress": ["vox_max_v", "vds_max_v"], "start": ["i_up_na", "i_loss_na"],
           "kick": ["peak_mv"]}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-METHODS = ("", "method=trap", "", "abstol=1e-10")
+METHODS = ("", "method=trap", "", "abstol=1e-10", "reltol=3e-4")
 TRAN = re.compile(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)(\S+)(.*)$")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -64,7 +64,7 @@ def deck_text(bench, header, netlist, step, method=""):
 def run(bench, folder, header, netlist):
     """Output of the first run that gets through, and the number of runs."""
     own = largest_step(bench)
-    steps = (own, own, halved(own), own)
+    steps = (own, own, halved(own), own, own)
     for attempt, (step, method) in enumerate(zip(steps, METHODS), 1):
         deck = folder / f"{bench}_{attempt}.sp"
         deck.write_text(deck_text(bench, header, netlist, step, method))

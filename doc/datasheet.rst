@@ -155,10 +155,11 @@ The main sizes are given in the table below.
 
 The figures below come from the schematic, with every analog block as transistors and, in the whole-monitor
 benches, the sequencer as kit cells. They were made by `signoff run signoff/rousemon.toml` in `.ci/run` on a clean
-clone, on the commit before the one that adds the fourth retry of the whole-monitor benches. In that run the
-function bench stalled in all three of its runs at the typical and slow corners; the fourth run, the same deck
-with abstol of 100 pA simulated by hand, stalled at 112 us at the typical corner too, so the function rows stand
-open in signoff/pending. No block is drawn
+clone of commit f76fc0e; later commits change only the retries of the whole-monitor benches and the documents.
+In that run the function bench stalled in all three of its runs at the typical and slow corners. Its figures
+there come from the runs that the retries now add, simulated by hand with ngspice on the same decks: the fourth
+(abstol of 100 pA) at the slow corner and the fifth (reltol of 3e-4) at the typical one, where the fourth had
+stalled at 112 us. No block is drawn
 yet, so no figure is extracted, although the specification sets the threshold, decision-time and offset rows on
 the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a
 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V rail.
@@ -217,8 +218,8 @@ the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.0
    * - function
      - samples where FLAG differs from an ideal monitor
      - 0
-     - not measured (simulator stall)
-     - not measured (simulator stall)
+     - 0 (fifth run)
+     - 0 (fourth run)
      - 0
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
@@ -290,8 +291,8 @@ below.
   layout fault are open.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
-- The function rows are not measured at the typical and slow corners, because ngspice stops the whole-monitor
-  run there with "timestep too small" in every retry (design notes, item 4.9).
+- ngspice stalls on the whole-monitor runs, which get through only after several retries (design notes, item
+  4.9); the cause is not found.
 - The loss of VDDA while EN is high leaves the divider on (row vdda_lost, 641.4 nA at the typical corner).
 - Kickback, a stretch row, is far above 1 mV.
 - The shortest bench of each block has not been run at the corner crossings outside CI.

@@ -167,8 +167,10 @@ rousemon design notes
    sample at ss, 1.32 V and 27 C failed its operating point. A current tolerance of 100 pA got the slow run past
    812.5 us, where reltol of 1e-3, gmin of 10 pS and a 1 kohm drive of TRIM in place of the kit buffers did not.
    The whole-monitor benches now repeat a run that stops on its time step with trapezoidal integration, then
-   with half the largest step, then with abstol of 100 pA (0.1 mV at the megohm tap), four runs at most. The
+   with half the largest step, then with abstol of 100 pA (0.1 mV at the megohm tap), then with reltol of
+   3e-4, five runs at most. The
    sample benches repeat a stalled run with trapezoidal integration and then a finer step, and start a sample
    whose operating point fails again from zero, with the supplies rising in 20 ns and the rail in 0.5 us before
-   its EN. Both print how many runs they took (attempts, transients). The fourth run still stalls at the
-   typical corner (112 us, run by hand), so the function rows stay open until the stall is understood.
+   its EN. Both print how many runs they took (attempts, transients). Run by hand, the fourth run got the slow
+   function bench through (0 errors) but stalled at 112 us at the typical corner, where the fifth run got
+   through (0 errors). The cause of the stalls is not found, and each costs minutes of CI time.

@@ -54,12 +54,13 @@ def test_timestep_failure_is_retried_with_trap_then_a_smaller_step(kit, monkeypa
 
 
 def test_every_step_failing_fails(kit, monkeypatch, tmp_path):
-    run, calls = fake_ngspice(["Timestep too small\n"] * 4)
+    run, calls = fake_ngspice(["Timestep too small\n"] * 5)
     monkeypatch.setattr(whole.subprocess, "run", run)
     with pytest.raises(MeasureError):
         whole.run("power", tmp_path, "", "cells.spice")
-    assert len(calls) == 4
+    assert len(calls) == 5
     assert ".option abstol=1e-10" in calls[3] and " 0 0.5u\n" in calls[3]
+    assert ".option reltol=3e-4" in calls[4] and " 0 0.5u\n" in calls[4]
 
 
 def test_other_errors_are_not_retried(kit, monkeypatch, tmp_path):

@@ -24,10 +24,10 @@ average.
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail), from the schematic with
 every analog block as transistors and, in the whole-circuit benches, the sequencer as the kit's standard cells.
 No block is drawn yet, so no figure is extracted. The figures come from `signoff run signoff/rousemon.toml` in
-`.ci/run` on a clean clone of the commit before the last, which differs from it only in the whole-monitor
-benches' fourth retry and the documents. The function row is not measured at the typical corner: ngspice
-stopped its run with "timestep too small" in every retry, and the row stands open in signoff/pending. The slow
-and fast corners are in section 5 of doc/datasheet.rst.
+`.ci/run` on a clean clone of commit f76fc0e. The later commits change only the retries of the whole-monitor
+benches and the documents. In that run the function bench stalled in all three of its runs at the typical
+corner, so its figure here comes from the fifth run that the retries now make (reltol of 3e-4), simulated by
+hand with ngspice on the same deck. The slow and fast corners are in section 5 of doc/datasheet.rst.
 
 | Row | Figure | Limit | Typical, schematic | Bench |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ and fast corners are in section 5 of doc/datasheet.rst.
 | decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 19.36 ns at the slow corner, its only corner | decide |
 | offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 3.36 mV | offset |
 | current | VDDA and VRAIL average | at most 60 nA | 34.21 nA | power |
-| function_typ | samples in error | 0 | not measured: ngspice stalls in every retry (0 at the fast corner) | monitor |
+| function_typ | samples in error | 0 | 0 (fifth run, by hand) | monitor |
 | kickback (stretch) | peak at TAP | at most 1 mV | 40.97 mV | kick |
 | hysteresis (own) | release less fall | 90 to 110 mV | 100.5 mV | hyst |
 | release (own) | rising threshold | 2.97 to 3.03 V | 3.001 V | hyst |
@@ -60,10 +60,11 @@ the open items:
 
     make check
 
-CI runs `.ci/run`, which installs pytest and calls `make check`. On 8 cores the run of the commit before the last
-took about 56 minutes, 51 of them in the specification's benches. It ended SIGNOFF FAIL only because the
-function bench stalled at the typical and slow corners; the last commit adds a fourth retry and lists the
-function rows in signoff/pending, where they stand until the stall is mended.
+CI runs `.ci/run`, which installs pytest and calls `make check`. On 8 cores the run of commit f76fc0e took about
+56 minutes, 51 of them in the specification's benches. It ended SIGNOFF FAIL only because the function bench
+stalled at the typical and slow corners; the retries added since then got through both by hand. The whole CI was
+not run again after that change, and the stalled runs that now precede the good one will lengthen it by about
+half an hour.
 
 ## Layout of the project
 
