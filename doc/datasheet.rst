@@ -299,7 +299,8 @@ below.
 
 Two faults are planted as patches applied to a copy: the hysteresis switch driven from the wrong phase, which
 the hysteresis row must catch, and a one-of-three vote in the sequencer, which the sequencer's testbench must
-catch. Patched by hand and simulated at the typical corner, the first gave a hysteresis of -91.5 mV and the
+catch. Applied by hand to a copy and simulated at the typical corner on the schematic (`signoff sim ... hyst
+--corner typ` and `tb/run_seq_tb.sh rtl`), the first gave a hysteresis of -91.5 mV and the
 second 3124 failed checks.
 
 The measurement code (searches, flag scoring, log parsing, the request and mux-table generators and the

@@ -5,6 +5,11 @@
 rousemon design notes
 =====================
 
+Each figure in these notes comes from the schematic, from a run of one bench at the corner named
+(`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
+while the design was under way; none is extracted or from the model. The comparator's figures before item 1.7
+come from its own development decks with an rhigh stand-in for the divider.
+
 1. Comparator
 -------------
 
@@ -174,3 +179,13 @@ rousemon design notes
    its EN. Both print how many runs they took (attempts, transients). Run by hand, the fourth run got the slow
    function bench through (0 errors) but stalled at 112 us at the typical corner, where the fifth run got
    through (0 errors). The cause of the stalls is not found, and each costs minutes of CI time.
+
+4.10 Start bench stalled at the slow corner
+   The start bench stopped with "timestep too small" at 40.4 us at the slow corner, while VDDA rose over 1 us
+   from 0 V. VDDA, the bench drivers and the reference now step up and down in 20 ns, and the bench runs through
+   the retrying command as well.
+
+4.11 Delay measure written wrongly
+   The delay measures of the decide and wake benches were written as `trig v(x)=0.6`, which ngspice rejects, so
+   every decide run failed with no figure. They now use `trig v(x) val=0.6`, built by one function that a pytest
+   case checks against two PWL edges 7 ns apart.
