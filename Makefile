@@ -5,11 +5,13 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlist test signoff check clean
+.PHONY: all netlist layout test signoff check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/rm_*.py))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: netlist
+all: netlist layout
 
 # sequencer netlist
 netlist: build/rm_seq.spice
@@ -20,6 +22,13 @@ build/rm_seq.spice: rtl/rm_seq.sv flow/synth.tcl flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py build/seq/rm_seq.json $@
 
 build/seq/rm_seq_gl.v: build/rm_seq.spice
+
+# drawn blocks
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r $<
 
 # sequencer testbench, RTL and gate level
 .PHONY: seq-tb seq-tb-gate
@@ -41,6 +50,11 @@ signoff: all
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# corner crossings, run by hand outside CI
+crossings: all
+	signoff sim signoff/crossings/crossings.toml offset decide hyst stress start --samples 0 \
+	  -j $$(nproc) --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@ rousemon kickback at the tap
 * ------------------------------------------------------------------------------
 * kick.sp  tap and reference excursions while FIRE is high
 * ------------------------------------------------------------------------------
-.include ../circuit/rousemon_core.spice
-.include harness.spice
+.include circuit/rousemon_core.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls
@@ -30,7 +30,11 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 * ------------------------------------------------------------------------------
 * excursions
 * ------------------------------------------------------------------------------
-.tran 10n 104.5u 0 0.5u
+* The common-mode step, the difference at the decision and the peak after it
+* are read by whole.py from kick.txt.
+* The largest step is a parameter, which a second run halves.
+.param tmax = 0.5u
+.tran 10n 104.5u 0 {tmax}
 .meas tran tap_settled find v(xh.xdut.tap)  at=103.49u
 .meas tran ref_settled find v(xh.xdut.refi) at=103.49u
 .meas tran tap_high    max  v(xh.xdut.tap)  from=103.5u to=104u
@@ -40,4 +44,8 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 .meas tran tap_peak_mv param='1000 * max(tap_high - tap_settled, tap_settled - tap_low)'
 .meas tran ref_peak_mv param='1000 * max(ref_high - ref_settled, ref_settled - ref_low)'
 .meas tran peak_mv     param='tap_peak_mv'
+.control
+run
+wrdata kick.txt v(xh.xdut.tap) v(xh.xdut.refi) v(xh.xdut.op) v(xh.xdut.on)
+.endc
 .end

@@ -158,3 +158,52 @@ def monitor_errors(rails, flags, falling=2.90, rising=3.00, latency=3, band=0.03
         if flag not in allowed:
             errors += 1
     return errors
+
+
+# ------------------------------------------------------------------------------
+# kickback
+# ------------------------------------------------------------------------------
+def read_table(path, count):
+    """Time and count vectors from wrdata's time-value column pairs."""
+    columns = [[] for _ in range(count + 1)]
+    for number, line in enumerate(open(path).read().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}:{number}: expected {2 * count} columns, found {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        columns[0].append(values[0])
+        for index in range(count):
+            columns[index + 1].append(values[2 * index + 1])
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    return columns
+
+
+def kick_figures(times, tap, refi, plus, minus, fire, end, split=0.1, step_window=3e-9, settle_before=10e-9):
+    """Kickback at the tap in mV, each against its value settled just before FIRE: the common-mode step of TAP
+    and REFI over the first ns after FIRE, TAP less REFI at the decision (where the comparator's outputs first
+    lie split volts apart), the peak of TAP after it, and the peak of TAP over the whole of FIRE."""
+    before = [index for index, time in enumerate(times) if time <= fire - settle_before]
+    if not before or times[-1] < end:
+        raise MeasureError("the waveform does not span the FIRE window")
+    settled = before[-1]
+    tap0, refi0 = tap[settled], refi[settled]
+    window = [index for index, time in enumerate(times) if fire <= time <= end]
+    decided = next((index for index in window if abs(plus[index] - minus[index]) >= split), None)
+    if decided is None:
+        raise MeasureError("the comparator did not decide while FIRE was high")
+    common = [abs(0.5 * (tap[index] + refi[index]) - 0.5 * (tap0 + refi0))
+              for index in window if times[index] <= fire + step_window]
+    after = [abs(tap[index] - tap0) for index in window if index >= decided]
+    return {
+        "t_split_ns": 1e9 * (times[decided] - fire),
+        "cm_step_mv": 1000 * max(common),
+        "diff_at_decision_mv": 1000 * ((tap[decided] - refi[decided]) - (tap0 - refi0)),
+        "peak_after_mv": 1000 * max(after),
+        "peak_mv": 1000 * max(abs(tap[index] - tap0) for index in window),
+    }

@@ -2,8 +2,8 @@ rousemon monitor function
 * ------------------------------------------------------------------------------
 * monitor.sp  flag against an ideal monitor, fall and recovery
 * ------------------------------------------------------------------------------
-.include ../circuit/rousemon.spice
-.include harness.spice
+.include circuit/rousemon.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and rail
@@ -40,7 +40,9 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-.tran 100n 2920u 0 0.5u
+* The largest step is a parameter, which a second run halves.
+.param tmax = 0.5u
+.tran 100n 2920u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

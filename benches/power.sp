@@ -2,8 +2,8 @@ rousemon average current
 * ------------------------------------------------------------------------------
 * power.sp  analog current from VDDA and VRAIL at 10 kHz
 * ------------------------------------------------------------------------------
-.include ../circuit/rousemon.spice
-.include harness.spice
+.include circuit/rousemon.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and rail
@@ -35,7 +35,9 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * ------------------------------------------------------------------------------
 * samples 2 to 4
 * ------------------------------------------------------------------------------
-.tran 100n 520u 0 0.5u
+* The largest step is a parameter, which a second run halves.
+.param tmax = 0.5u
+.tran 100n 520u 0 {tmax}
 .meas tran i_vdda  avg i(vdda) from=205u to=505u
 .meas tran i_vrail avg i(vrail) from=205u to=505u
 .meas tran i_avg_na param='-(i_vdda + i_vrail) * 1e9'

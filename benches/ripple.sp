@@ -2,14 +2,16 @@ rousemon ripple on a healthy rail
 * ------------------------------------------------------------------------------
 * ripple.sp  no flag at 3.05 V with 30 mV of 1 MHz ripple
 * ------------------------------------------------------------------------------
-.include ../circuit/rousemon.spice
-.include harness.spice
+.include circuit/rousemon.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and rail
 * ------------------------------------------------------------------------------
 * Three samples at 3.3 V clear the reset flag, then twelve at 3.05 V. The ripple
-* phase puts its trough (3.02 V) on every FIRE edge, 2.5 us after rise 0.
+* starts at 0.75 us from zero, which puts its trough (3.02 V) on every FIRE edge,
+* 2.5 us after rise 0. A ripple already at 30 mV when the rail is at 0 V lost
+* the operating point at the slow corner.
 * The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
 * while the sequencer sits in reset on VDDD. The operating point of the whole
 * circuit with every supply up did not converge at the slow corner.
@@ -17,7 +19,7 @@ vdda    vdda    0  pwl(0 0 20n {vdd})
 vddd    vddd    0  {vdd}
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3 250u 3.3 300u 3.05 1600u 3.05)
-vripple railmid railsrc sin(0 0.03 1meg 0 0 90)
+vripple railmid railsrc sin(0 0.03 1meg 0.75u 0 0)
 rrail   railmid vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7
@@ -33,7 +35,9 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-.tran 50n 1520u 0 50n
+* The largest step is a parameter, which a second run halves.
+.param tmax = 50n
+.tran 50n 1520u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -3,8 +3,8 @@ rail before VDDA, and VDDA lost with the divider on
 * start.sp  rail current at power-up and on loss of VDDA
 * ------------------------------------------------------------------------------
 
-.include ../circuit/rousemon_core.spice
-.include harness.spice
+.include circuit/rousemon_core.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and controls
@@ -28,7 +28,9 @@ vfire   fires   0  0
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-.tran 10n 90u 0 50n
+* The largest step is a parameter, which a second run halves.
+.param tmax = 50n
+.tran 10n 90u 0 {tmax}
 
 * Settled windows
 * Power-up 30 to 40 us, 20 us after the ramp; loss 80 to 90 us, 19 us after

@@ -3,8 +3,8 @@ oxide and drain voltages of the sg13_hv devices
 * stress.sp  largest terminal voltages of every sg13_hv device
 * ------------------------------------------------------------------------------
 
-.include ../circuit/rousemon_core.spice
-.include harness.spice
+.include circuit/rousemon_core.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and controls
@@ -29,7 +29,9 @@ vfire   fires   0  pwl(0 0 7.5u 0 7.51u {vdd} 8u {vdd} 8.01u 0 20.5u 0 20.51u {v
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-.tran 5n 31u 0 5n
+* The largest step is a parameter, which a second run halves.
+.param tmax = 5n
+.tran 5n 31u 0 {tmax}
 
 * Switch gate swing
 .meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1 td=5u
@@ -52,7 +54,7 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 .meas tran mdb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.gnb))')
 .meas tran mcg_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yg)),abs(v(vdda)-v(xh.xdut.xshift.xg)))')
 .meas tran mcg_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.xshift.yg))')
-.meas tran mcb_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yb)),abs(v(vdda)-v(xh.xdut.xshift.xb)))')
+.meas tran mcb_vox max par('max(abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.yb)),abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.xb)))')
 .meas tran mcb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.yb))')
 .meas tran mng_vox max par('max(abs(v(xh.en)-0),abs(v(xh.en)-v(xh.xdut.xshift.yg)))')
 .meas tran mng_vds max par('abs(v(xh.xdut.xshift.yg)-0)')
@@ -63,7 +65,29 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 .meas tran mc_vox max par('max(abs(v(vdda)-v(xh.xdut.xdiv.mid)),abs(v(vdda)-v(xh.xdut.xdiv.top)))')
 .meas tran mc_vds max par('abs(v(xh.xdut.xdiv.top)-v(xh.xdut.xdiv.mid))')
 
+* Loss-of-VDDA sense and the divider's idle hold
+.meas tran mlg_vox max par('max(abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.xshift.lower)),abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.gn)))')
+.meas tran mlg_vds max par('abs(v(xh.xdut.xshift.lower)-v(xh.xdut.gn))')
+.meas tran mlb_vox max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.xshift.lower)),abs(v(xh.xdut.gn)-v(xh.xdut.xshift.gnb)))')
+.meas tran mlb_vds max par('abs(v(xh.xdut.xshift.lower)-v(xh.xdut.xshift.gnb))')
+.meas tran msl_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.lost)),abs(v(vdda)-v(xh.xdut.xshift.lower)))')
+.meas tran msl_vds max par('abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.lower))')
+.meas tran mrl_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.lost)),abs(v(vdda)))')
+.meas tran mrl_vds max par('abs(v(xh.xdut.xshift.lost))')
+.meas tran msv_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.vcb)),abs(v(vdda)-v(xh.xdut.xshift.lower)))')
+.meas tran msv_vds max par('abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.lower))')
+.meas tran mpv_vox max par('max(abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.vcb)),abs(v(xh.xdut.xshift.lost)-v(vdda)))')
+.meas tran mpv_vds max par('abs(v(xh.xdut.xshift.vcb)-v(vdda))')
+.meas tran mfy_vox max par('max(abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.yb)),abs(v(xh.xdut.xshift.lost)))')
+.meas tran mfy_vds max par('abs(v(xh.xdut.xshift.yb))')
+.meas tran mm_vox  max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.xdiv.mid)),abs(v(xh.xdut.gn)-v(vdda)))')
+.meas tran mm_vds  max par('abs(v(xh.xdut.xdiv.mid)-v(vdda))')
+
 * Worst of all
-.meas tran vox_max_v param='max(mpg_vox, max(mpb_vox, max(mdg_vox, max(mdb_vox, max(mcg_vox, max(mcb_vox, max(mng_vox, max(mnb_vox, max(ms_vox, mc_vox)))))))))'
-.meas tran vds_max_v param='max(mpg_vds, max(mpb_vds, max(mdg_vds, max(mdb_vds, max(mcg_vds, max(mcb_vds, max(mng_vds, max(mnb_vds, max(ms_vds, mc_vds)))))))))'
+.meas tran vox_shift param='max(mpg_vox, max(mpb_vox, max(mdg_vox, max(mdb_vox, max(mcg_vox, max(mcb_vox, max(mng_vox, mnb_vox)))))))'
+.meas tran vds_shift param='max(mpg_vds, max(mpb_vds, max(mdg_vds, max(mdb_vds, max(mcg_vds, max(mcb_vds, max(mng_vds, mnb_vds)))))))'
+.meas tran vox_sense param='max(mlg_vox, max(mlb_vox, max(msl_vox, max(mrl_vox, max(msv_vox, max(mpv_vox, mfy_vox))))))'
+.meas tran vds_sense param='max(mlg_vds, max(mlb_vds, max(msl_vds, max(mrl_vds, max(msv_vds, max(mpv_vds, mfy_vds))))))'
+.meas tran vox_max_v param='max(vox_shift, max(vox_sense, max(ms_vox, max(mc_vox, mm_vox))))'
+.meas tran vds_max_v param='max(vds_shift, max(vds_sense, max(ms_vds, max(mc_vds, mm_vds))))'
 .end

@@ -2,8 +2,8 @@ rousemon trip on a falling rail
 * ------------------------------------------------------------------------------
 * trip.sp  flag latency on a rail falling through 2.90 V
 * ------------------------------------------------------------------------------
-.include ../circuit/rousemon.spice
-.include harness.spice
+.include circuit/rousemon.spice
+.include benches/harness.spice
 
 * ------------------------------------------------------------------------------
 * supplies and rail
@@ -33,7 +33,9 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-.tran 100n 1420u 0 0.5u
+* The largest step is a parameter, which a second run halves.
+.param tmax = 0.5u
+.tran 100n 1420u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -10,6 +10,12 @@
 XMS    MID   GN    VRAIL VRAIL sg13_hv_pmos w=6u l=0.5u ng=2      $ with XMC, 0.05% of the string at typ
 XMC    TOP   VDDA  MID   VRAIL sg13_hv_pmos w=6u l=0.5u ng=2      $ 6/0.5
 
+* Idle level of MID
+* With both PMOS off, MID was set by fA of leakage alone and the matrix was
+* near singular. This NMOS holds MID at VDDA while GN is high and is off
+* while the divider is on.
+XMM    MID   GN    VDDA  VSS   sg13_hv_nmos w=0.15u l=2u
+
 * Ra, eight sections
 XRA1   TOP   RA1   VSS   rhigh w=0.5u l=158.46u
 XRA2   RA1   RA2   VSS   rhigh w=0.5u l=158.46u

@@ -30,10 +30,11 @@ XMDG   XG    XG    GN    VRAIL sg13_hv_pmos w=0.5u  l=1u
 XMDB   XB    XB    GNB   VRAIL sg13_hv_pmos w=0.5u  l=1u
 
 * Cascodes
-* The drain of an idle diode floats up to VRAIL, so a cascode on VDDA keeps
-* it off the switched NMOS.
+* The drain of an idle diode floats up to VRAIL, so a cascode keeps it off the
+* switched NMOS. The GNB leg's cascode takes its gate from VCB, which is VDDA
+* while VDDA is present and follows LOWER once it is lost.
 XMCG   XG    VDDA  YG    VSS   sg13_hv_nmos w=1u    l=0.6u
-XMCB   XB    VDDA  YB    VSS   sg13_hv_nmos w=1u    l=0.6u
+XMCB   XB    VCB   YB    VSS   sg13_hv_nmos w=1u    l=0.6u
 
 * Pull-downs
 * Each leg ends in an inverter on VDDA, whose PMOS lifts the cascode source
@@ -46,6 +47,33 @@ XMKG   YG    EN    VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u
 XMKB   YB    ENB   VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u
 XCYG   VSS   YG    VSS   VSS   sg13_lv_nmos w=4u    l=2u          $ 100 fF
 XCYB   VSS   YB    VSS   VSS   sg13_lv_nmos w=4u    l=2u          $ 100 fF
+
+* Cascode bootstrap
+* The cascode conducts only once its source is a threshold below VDDA, so at
+* the ff, 105 C, 1.08 V crossing the idle diode drain still sat at the rail
+* when the source had fallen, 3.02 V across the cascode. A MIM capacitor from
+* each diode drain to its cascode source pulls the drain down with it.
+XCXG   XG    YG    cap_cmim w=2.6u l=2.6u                         $ 10 fF, 2.49 V at the crossing
+XCXB   XB    YB    cap_cmim w=2.6u l=2.6u                         $ 10 fF
+
+* Lower of GN and GNB
+* LOWER sits at the low node's stop, near 1.1 V, in every state. It is the
+* source for the sensing PMOS below, which must be off while VDDA is present.
+XMLG   LOWER GNB   GN    VSS   sg13_hv_nmos w=0.15u l=0.6u        $ least gate charge on GNB
+XMLB   LOWER GN    GNB   VSS   sg13_hv_nmos w=0.15u l=0.6u        $ least gate charge on GN
+
+* Loss of VDDA
+* With VDDA gone, LOST and VCB rise to LOWER. The GNB leg then conducts
+* through its cascode and MFY and pulls GNB down to its stop, so GN goes to
+* the rail and the divider switches off. With VDDA present LOST is held at
+* 0 V and VCB at VDDA, and no path from either rail conducts. The three PMOS
+* share an n-well on VCB, because in the VRAIL well their body effect left VCB
+* near 0.6 V and GN rose in 295 ns instead of 47 ns at the typical corner.
+XMSL   LOST  VDDA  LOWER VCB   sg13_hv_pmos w=0.3u  l=0.5u        $ drives two gates only
+XMRL   LOST  VDDA  VSS   VSS   sg13_hv_nmos w=0.3u  l=0.6u
+XMSV   VCB   VDDA  LOWER VCB   sg13_hv_pmos w=0.3u  l=0.5u        $ drives one gate only
+XMPV   VCB   LOST  VDDA  VCB   sg13_hv_pmos w=0.3u  l=0.5u
+XMFY   YB    LOST  VSS   VSS   sg13_hv_nmos w=0.5u  l=0.6u        $ far stronger than MPB
 
 * Wiring, estimates
 CWG    GN    VSS   2f

@@ -78,11 +78,17 @@ come from its own development decks with an rhigh stand-in for the divider.
    1 fF, which leaves 77 uV (time constant 253 ns).
 
 2.7 VDDA lost while EN is high
-   The shifter holds GN low when VDDA is lost during a sample, because both pull-down legs turn off and the
-   cross-coupled pull-ups keep the last state; the rail then feeds the divider, 641 nA at the typical corner.
-   The skew that makes the shifter power up with GN high covers only a rail that rises before VDDA. No fix has
-   been made yet: every fix considered either draws current from the rail while EN is high or needs a detector
-   of VDDA powered from the rail. The project's row vdda_lost stays open.
+   The shifter held GN low when VDDA was lost during a sample, because both pull-down legs turned off and the
+   cross-coupled pull-ups kept the last state; the rail then fed the divider (641 nA at the typical corner
+   before the divider's idle hold of 2.10, 1398 nA with it). A loss sense now raises LOST and VCB from LOWER,
+   the lower of GN and GNB, once VDDA is gone, and the GNB leg conducts through its cascode (gate on VCB) and
+   an NMOS gated by LOST. Three attempts are recorded here. An NMOS from XB to YB gated by LOST had 2.97 V
+   from gate to drain at the typical corner in normal operation, because LOST is 0 V while the idle drain sits
+   near the rail, so the flip now goes through the cascode itself. The sense PMOS in the VRAIL well left VCB
+   near 0.6 V through body effect and GN rose in 295 ns instead of 47 ns, so the three PMOS share a well on
+   VCB. At 0.3 um the devices on GN and GNB raised the worst oxide at the fast, low-supply crossing from
+   2.896 to 2.963 V through their gate charge; at 0.15 um it is 2.926 V. With the fix the start bench gave
+   0.052 / 0.040 / 0.340 nA after the loss at typ / slow / fast (`signoff sim ... start`, schematic).
 
 2.8 Level shifter stuck after a cold power-up
    Started from zero, as on the chip, the shifter's idle node GNB stayed near 0 V, below its diode stop, so
@@ -96,6 +102,23 @@ come from its own development decks with an rhigh stand-in for the divider.
    0 V after power-up and put 3.07 V across MPG's oxide at the typical corner. GN's capacitor is now 2/2 um and
    GNB's 1/1 um, both to VRAIL, which keeps the skew and gives a worst oxide voltage of 2.91 V at the fast
    corner. The stress bench now starts from zero as well.
+
+2.9 Cascode overstress at low supply
+   At ff, 105 C, VDDA 1.08 V and a 3.6 V rail the cascode XMCG reached 3.024 V from drain to source, because it
+   pulls its drain only once its source is a threshold below VDDA. Doubling CYG gave 2.969 V and a 2 um
+   cascode 2.992 V. A 10 fF MIM capacitor from each idle diode drain to its cascode source gives 2.487 V
+   (`signoff sim ... stress --corner fast --at vdd=1.08`, schematic).
+
+2.10 Divider midpoint set by leakage
+   Between samples the node MID between the off switch XMS and its cascode XMC was set only by fA of leakage,
+   which left the matrix near singular. An sg13_hv NMOS (0.15/2 um) from MID to VDDA, gated by GN, now holds it
+   at VDDA while the divider is off.
+
+2.11 Overstress with VDDA lost
+   With VDDA at 0 V and the rail up, XMCG sees up to 3.51 V from gate to drain at the fast corner (2.97 V at
+   typ), and XMS, XMC and XMM in the divider 3.3 to 3.6 V, from a scratch deck of the start sequence followed
+   by a return of VDDA and a second sample. The stress bench does not cover that state yet, and no fix has
+   been made; the item stands in signoff/pending.
 
 3. Sequencer
 ------------
@@ -165,20 +188,20 @@ come from its own development decks with an rhigh stand-in for the divider.
    which leaves at most 10 uV of error on a 1 Mohm node.
 
 4.9 Runs that still stall
-   Even with written-out edges and abstol of 10 pA, whole-monitor runs stall now and then: at the typical corner
-   at 1.61 ms with gear integration, 2.41 ms with trapezoidal and 511 us with half the largest step, and at the
-   slow corner at 812.5 us, the FIRE edge of sample 8, with a 0.5 and a 0.25 us largest step alike, while
-   trapezoidal integration stalled 8 ns into the power-up. One trim
-   sample at ss, 1.32 V and 27 C failed its operating point. A current tolerance of 100 pA got the slow run past
-   812.5 us, where reltol of 1e-3, gmin of 10 pS and a 1 kohm drive of TRIM in place of the kit buffers did not.
-   The whole-monitor benches now repeat a run that stops on its time step with trapezoidal integration, then
-   with half the largest step, then with abstol of 100 pA (0.1 mV at the megohm tap), then with reltol of
-   3e-4, five runs at most. The
-   sample benches repeat a stalled run with trapezoidal integration and then a finer step, and start a sample
-   whose operating point fails again from zero, with the supplies rising in 20 ns and the rail in 0.5 us before
-   its EN. Both print how many runs they took (attempts, transients). Run by hand, the fourth run got the slow
-   function bench through (0 errors) but stalled at 112 us at the typical corner, where the fifth run got
-   through (0 errors). The cause of the stalls is not found, and each costs minutes of CI time.
+   Even with written-out edges and abstol of 10 pA, whole-monitor runs stalled now and then, at the clock and
+   request edges. The fallbacks that loosened abstol and reltol were removed, because a trim deck that stalled
+   at reltol 1e-4 latched a trip at 1e-3. The stall was reproduced on the sequencer alone with the bench's
+   buffers on CLK, START and RST_N (16 us, two seconds a run) and counted over 36 runs of process (ss, tt,
+   ff), temperature (-40, 27, 105 C) and step settings: 2 stalls with the bench's 1 ns request edges, 14 with
+   5 ns edges, 8 with 5 ns edges and 2 fF of estimated wiring on every sequencer net, and 16 with trapezoidal
+   integration. Every stall came in the first nanoseconds of an edge, mostly at -40 and 27 C, and ngspice
+   named a node of a bench buffer whose input did not move. A shunt of 1e13 ohm on every node (12 of 36),
+   psp103 without its NQS module, sparse or KLU, tighter reltol, abstol or vntol did not cure it, and with
+   the truncation-error test made ineffective (a diagnosis only) 6 of 36 still stalled, so the time step
+   fails on Newton iterations, not on truncation error. The cause is not found. The 1 ns edges and the
+   sequencer netlist without wiring estimates were kept, being the fewest stalls measured. Every run now keeps
+   the configuration's tolerances, and a run that stalls or loses its operating point is run once more with
+   half its largest step, at most; each bench prints attempts.
 
 4.10 Start bench stalled at the slow corner
    The start bench stopped with "timestep too small" at 40.4 us at the slow corner, while VDDA rose over 1 us
@@ -189,3 +212,35 @@ come from its own development decks with an rhigh stand-in for the divider.
    The delay measures of the decide and wake benches were written as `trig v(x)=0.6`, which ngspice rejects, so
    every decide run failed with no figure. They now use `trig v(x) val=0.6`, built by one function that a pytest
    case checks against two PWL edges 7 ns apart.
+
+4.12 One session a search
+   Each sample search (trim, hyst, offset, decide, wake) now runs all its transients in one ngspice session in
+   pipe mode, stepped by alterparam and reset, with the supply and temperature of each point set in the
+   session. A trim run at the typical corner took 61 transients in 359 s on a loaded machine, against 74
+   separate runs before. A single-sample step stops the transient before the first EN falls.
+
+5. Corner crossings
+-------------------
+
+5.1 Results
+   `make crossings` ran each block's shortest bench once at six crossings that the locked corners leave out,
+   on the schematic, with the configuration signoff/crossings/crossings.toml. The table gives the figures;
+   the slow process at 1.32 V and -40 C and the fast process at 1.32 V and -40 C lost their operating point.
+
+   ================  =====  ====  ====  ======  ========  =======  ======  =======
+   Crossing          Proc   VDDA  Temp  Offset  Decision  Hyst.    Oxide   Rail
+                                  C     mV      ns        mV       V       lost nA
+   ================  =====  ====  ====  ======  ========  =======  ======  =======
+   slow, high VDDA   ss     1.32  -40   failed  failed    failed   2.541   0.045
+   fast, low VDDA    ff     1.08  105   0.120   5.140     99.5     2.926   0.340
+   slow, hot         ss     1.08  105   0.362   8.575     100.5    1.928   0.102
+   fast, cold        ff     1.32  -40   failed  failed    failed   2.719   0.051
+   ff, rhigh wcs     ff     1.32  105   0.362   2.931     99.5     2.916   0.344
+   ss, rhigh bcs     ss     1.08  -40   -0.000  19.355    97.5     1.758   0.030
+   ================  =====  ====  ====  ======  ========  =======  ======  =======
+
+5.2 Operating point lost at -40 C and 1.32 V
+   At both cold crossings with 1.32 V the operating point of the sample deck failed through gmin and source
+   stepping, and the retry with half the step failed the same way. With the level shifter as it was before
+   its loss-of-VDDA sense the same deck converged; with a pull-down on the comparator's idle tail node it
+   still failed. The cause inside the sense is not found, and the crossing stands in signoff/pending.

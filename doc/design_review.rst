@@ -11,7 +11,8 @@ rousemon design review
 The plan was reviewed twice before design work, by reading the specification, the plan and the kit's model
 files; neither review ran a simulation. Each finding below gives the failing case, its severity, the change it
 caused and the bench or test that now covers it. Findings R1 to R12 come from the first review and S1 to S3 from
-the second.
+the second. T1 to T5 come from a review of the first transistor cut, which read its netlists, benches and the logs
+of a clean-clone CI run and reran single decks.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +90,9 @@ the second.
        into an unpowered VDDA.
      - low
      - The shifter is skewed to power up with GN high. That covers a rail rising before VDDA; the loss of VDDA
-       while EN is high still leaves the divider on (641 nA at the typical corner), and no fix is made yet.
+       while EN is high is T1.
      - start, which ramps VRAIL with VDDA at 0 V (row rail_first, met) and drops VDDA with EN high (row
-       vdda_lost, open in the pending list).
+       vdda_lost).
    * - R11
      - Kickback cannot meet its stretch row while the FIRE step and the fast-corner well current remain.
      - low
@@ -122,3 +123,41 @@ the second.
      - The series PMOS is a diode (gate on its own drain), and an NMOS cascode on VDDA keeps the diode's
        floating drain off the switched NMOS.
      - stress bench, project row on the largest gate-to-channel voltage, 3.0 V, at every corner.
+   * - T1
+     - VDDA lost while EN is high: both pull-down legs lose their supply, the cross-coupled pull-ups keep GN
+       low, and the divider draws 641, 342 and 1194 nA from the rail at the typical, slow and fast corners,
+       with the whole rail across the oxide of its cascode XMC.
+     - high
+     - In rm_lshift, LOWER (the lower of GN and GNB) feeds two PMOS gated by VDDA that raise LOST and VCB once
+       VDDA is gone. The GNB leg's cascode takes its gate from VCB, and an NMOS gated by LOST pulls the leg's
+       source down, so GNB falls to its stop and GN goes to the rail. With VDDA present LOST is 0 V and VCB
+       is VDDA, and no path conducts.
+     - start at every corner, rows vdda_lost and rail_first. The stress of every sg13_hv device with VDDA at
+       0 V after a sample is not yet a bench; it stands in the open items.
+   * - T2
+     - The node MID between the off divider switch and its cascode was set by fA of leakage alone, which made
+       the matrix near singular: 57 failed operating points and 6 stalls in one CI run.
+     - high
+     - An sg13_hv NMOS (0.15/2 um) from MID to VDDA, gated by GN, holds MID at VDDA while the divider is off.
+     - every CI run: each command bench prints attempts, and the searches retries.
+   * - T3
+     - Retries with a looser tolerance changed decisions: a trim deck that stalled at reltol 1e-4 latched a
+       trip at reltol 1e-3, and the function figures came from runs with abstol 100 pA and reltol 3e-4.
+     - high
+     - Every run keeps the configuration's tolerances. One runner module serves every command bench and allows
+       one more run of a stalled simulation with half its largest step, nothing else. The searches run all
+       their transients in one ngspice session, stepped by alterparam and reset.
+     - tests/test_runner.py; attempts printed by every command bench.
+   * - T4
+     - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
+     - medium
+     - The kick bench prints the common-mode step over the first 3 ns after FIRE, TAP less REFI where the
+       comparator's outputs first part by 0.1 V, and the peak of TAP after that point.
+     - kick at every corner; tests/test_kick.py on a waveform of known kick. The stretch row stays as measured.
+   * - T5
+     - At the crossing ff, 105 C, VDDA 1.08 V and rail 3.6 V the level shifter's cascode XMCG reached 3.024 V
+       drain to source against the 3.0 V row.
+     - medium
+     - A 10 fF MIM capacitor from each idle diode drain to its cascode source pulls the drain down as the
+       source falls: 2.49 V at the crossing.
+     - stress at that crossing, in the crossings configuration run by make crossings.

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import runner  # noqa: E402
 import samples  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -25,35 +26,6 @@ def test_trim_code_is_clamped():
     assert samples.trim_code(2.6) == 15
 
 
-def test_check_run_passes_a_clean_log():
-    samples.check_run("dec0 = 1.19e+00\nerror: measure tdec failed\n", 0, "deck")
-    samples.check_run("Error: measure  tdec  :  out of interval\n", 0, "deck")
-
-
-@pytest.mark.parametrize("text, code", [
-    ("Error on line 3: unknown subckt\n", 0),
-    ("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n", 0),
-    ("simulation(s) aborted\n", 0),
-    ("all fine\n", 1),
-])
-def test_check_run_fails_a_broken_run(text, code):
-    with pytest.raises(MeasureError):
-        samples.check_run(text, code, "deck")
-
-
-def test_deck_holds_each_sample(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
-    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
-    text = sim.deck([2.95, 2.85], 5, 1.08, -40, samples.FIRE_DELAY, False, [])
-    assert ".temp -40" in text and ".temp 27" not in text
-    assert ".param vdd=1.08" in text
-    assert "vc0     c0      0  1.08" in text and "vc1     c1      0  0" in text
-    assert "vc2     c2      0  1.08" in text and "vc3     c3      0  0" in text
-    assert "5.1e-05 2.950000 5.2e-05 2.850000" in text
-    assert "0.0001035 0" in text and "0.0001035 1.08" not in text
-
-
 def test_delay_measure_gives_a_known_delay(tmp_path):
     """Two PWL edges 7 ns apart, the target falling, after an earlier pulse that must be skipped."""
     measure = samples.delay_measure("delay", "v(a)", "v(b)", "0.6", "50n", "50n")
@@ -64,63 +36,60 @@ def test_delay_measure_gives_a_known_delay(tmp_path):
         "ra a 0 1k",
         "rb b 0 1k",
         ".tran 0.1n 150n",
+        ".control",
+        "run",
         measure,
+        ".endc",
         ".end",
     ])
     (tmp_path / "delay.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True)
-    samples.check_run(done.stdout + done.stderr, done.returncode, "delay.sp")
+    runner.check_run(done.stdout + done.stderr, done.returncode, "delay.sp")
     value = samples.read_values(done.stdout, ["delay"])["delay"]
     assert value == pytest.approx(7e-9, abs=0.1e-9)
 
 
-def test_variant_overrides_method_after_the_header_options():
-    text = ".option seed=1 method=gear reltol=1e-4\n.temp 27\n.tran 1n 4u 0 50n\n"
-    trap = samples.variant(text, "50n", "method=trap")
-    assert trap.index("method=trap") > trap.index("method=gear")
-    assert trap.index("method=trap") < trap.index(".temp 27")
-    finer = samples.variant(text, "20n", "")
-    assert ".tran 1n 4u 0 20n\n" in finer and "method=trap" not in finer
-
-
-def test_variant_from_zero_ramps_supplies_and_rail():
-    text = ("vdda    vdda    0  {vdd}\nvbench  vbench  0  {vdd}\nvrail   railsrc 0  pwl(0 2.900000)\n"
-            ".temp 27\n.tran 1n 4.2e-06 0 50n\n")
-    cold = samples.variant(text, "50n", "", True)
-    assert "vdda    vdda    0  pwl(0 0 20n {vdd})" in cold
-    assert "vbench  vbench  0  pwl(0 0 20n {vdd})" in cold
-    assert "vrail   railsrc 0  pwl(0 0 0.5u 2.900000)" in cold
-    assert ".tran 1n 4.2e-06 0 50n uic" in cold
-    assert samples.variant(text, "50n") == text
-
-
-def fake_ngspice(outputs):
-    decks = []
-
-    def run(command, cwd, capture_output, text):
-        decks.append(Path(cwd, command[-1]).read_text())
-        return subprocess.CompletedProcess(command, 0, outputs[len(decks) - 1], "")
-    return run, decks
-
-
-def test_run_starts_from_zero_after_a_failed_operating_point(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
-    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
-    run, decks = fake_ngspice(["Error: Transient op failed, timestep too small\n", "dec0 = 1.2\n"])
-    monkeypatch.setattr(samples.subprocess, "run", run)
-    output = sim.run(sim.deck([2.9], 8, 1.2, 27, samples.FIRE_DELAY, False, []), "step")
-    assert "dec0" in output and len(decks) == 2
-    assert " uic" not in decks[0] and " uic" in decks[1]
-
-
-def test_run_gives_up_after_three_stalls(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
-    sim = samples.Simulator(tmp_path, header, tmp_path / "cells.spice", 1.2, 27)
-    run, decks = fake_ngspice(["doAnalyses: TRAN:  Timestep too small\n"] * 3)
-    monkeypatch.setattr(samples.subprocess, "run", run)
+def test_code_bits_spell_the_code():
+    assert samples.code_bits(8) == {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1}
+    assert samples.code_bits(5) == {"trim0": 1, "trim1": 0, "trim2": 1, "trim3": 0}
     with pytest.raises(MeasureError):
-        sim.run(sim.deck([2.9], 8, 1.2, 27, samples.FIRE_DELAY, False, []), "step")
-    assert "method=trap" in decks[1] and " 0 20n\n" in decks[2]
+        samples.code_bits(16)
+
+
+class FakeSession:
+    """Trips below a fixed rail, and records what each step set."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.steps = []
+
+    def transient(self, settings, stop, step, measures, temp):
+        self.steps.append((settings, stop, temp))
+        rails = [settings["rail_first"], settings["rail"]][-len(measures):] if len(measures) == 2 else [settings["rail"]]
+        return "".join(f"step_dec{index} = {1.2 if rail < self.threshold else 0.0}\n" for index, rail in enumerate(rails))
+
+
+def test_threshold_search_finds_a_known_rail():
+    fake = FakeSession(2.9113)
+    sim = samples.Simulator(fake, 1.2, 27)
+    assert sim.threshold(8, steps=6) == pytest.approx(2.9113, abs=0.0006)
+    assert all(stop < samples.SECOND for _, stop, _ in fake.steps)
+
+
+def test_decisions_set_code_supply_and_temperature():
+    fake = FakeSession(2.9)
+    sim = samples.Simulator(fake, 1.2, 27)
+    assert sim.decisions([2.95, 2.85], code=5, vdd=1.08, temp=-40) == [False, True]
+    settings, stop, temp = fake.steps[0]
+    assert settings["rail_first"] == 2.95 and settings["rail"] == 2.85 and settings["vdd"] == 1.08
+    assert settings["trim0"] == 1 and settings["trim2"] == 1 and settings["trim3"] == 0
+    assert temp == -40 and stop > samples.SECOND + samples.READ_AFTER
+
+
+def test_undecided_sample_fails():
+    class Undecided(FakeSession):
+        def transient(self, settings, stop, step, measures, temp):
+            return "step_dec0 = 0.6\n"
+    with pytest.raises(MeasureError):
+        samples.Simulator(Undecided(2.9), 1.2, 27).decisions([2.9])

@@ -1,0 +1,59 @@
+rousemon two samples of the analog core
+* ------------------------------------------------------------------------------
+* sample.sp  two monitor samples of the analog core
+* ------------------------------------------------------------------------------
+.include circuit/rousemon_core.spice
+.include benches/harness.spice
+
+* ------------------------------------------------------------------------------
+* sample conditions
+* ------------------------------------------------------------------------------
+* The searches in samples.py step these with alterparam and reset in one
+* ngspice session. A search step that needs only one sample stops the
+* transient before the first EN falls.
+.param rail_first = 2.90
+.param rail       = 2.90
+.param trim0      = 0
+.param trim1      = 0
+.param trim2      = 0
+.param trim3      = 1
+.param hys        = 0
+.param tfire      = 2.5u
+
+* sample timing
+.param first  = 0.2u
+.param second = 100.2u
+.param width  = 3u
+.param edge   = 1n
+
+* ------------------------------------------------------------------------------
+* supplies, rail and controls
+* ------------------------------------------------------------------------------
+vdda    vdda    0  {vdd}
+vbench  vbench  0  {vdd}
+vrail   railsrc 0  pwl(0 {rail_first} 50u {rail_first} 51u {rail})
+rrail   railsrc vrail 10
+cvrail  vrail   0  100p                             $ rail decoupling
+vref    vrefsrc 0  0.7
+vc0     c0      0  {trim0 * vdd}
+vc1     c1      0  {trim1 * vdd}
+vc2     c2      0  {trim2 * vdd}
+vc3     c3      0  {trim3 * vdd}
+ven     ens     0  pwl(0 0
++                      {first} 0  {first + edge} {vdd}  {first + width} {vdd}  {first + width + edge} 0
++                      {second} 0 {second + edge} {vdd} {second + width} {vdd} {second + width + edge} 0)
+vfire   fires   0  pwl(0 0
++                      {first + tfire} 0  {first + tfire + edge} {vdd}
++                      {first + width} {vdd}  {first + width + edge} 0
++                      {second + tfire} 0 {second + tfire + edge} {vdd}
++                      {second + width} {vdd} {second + width + edge} 0)
+vhys    hyss    0  {hys * vdd}
+xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
+
+* ------------------------------------------------------------------------------
+* decisions
+* ------------------------------------------------------------------------------
+.tran 1n 103.3u 0 50n
+.meas tran dec_first  find v(dec) at=3.15u
+.meas tran dec_second find v(dec) at=103.15u
+.end
