@@ -10,9 +10,10 @@ rousemon kickback at the tap
 * ------------------------------------------------------------------------------
 * Two samples at 2.90 V, near balance, where regeneration is slowest. The second
 * one is measured, so that it starts from the state a real sample leaves.
-vdda    vdda    0  {vdd}
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us.
+vdda    vdda    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
-vrail   railsrc 0  2.9
+vrail   railsrc 0  pwl(0 0 1u 2.9)
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7

@@ -21,17 +21,21 @@ rousemon two samples of the analog core
 .param tfire      = 2.5u
 
 * sample timing
-.param first  = 0.2u
-.param second = 100.2u
+.param first  = 2u
+.param second = 102u
 .param width  = 3u
 .param edge   = 1n
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls
 * ------------------------------------------------------------------------------
-vdda    vdda    0  {vdd}
+* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us, as
+* on the chip. With every supply up at the start, the operating point of the
+* level shifter and its loss-of-VDDA sense did not converge at the typical
+* corner.
+vdda    vdda    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
-vrail   railsrc 0  pwl(0 {rail_first} 50u {rail_first} 51u {rail})
+vrail   railsrc 0  pwl(0 0 1u {rail_first} 50u {rail_first} 51u {rail})
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7
@@ -53,7 +57,7 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 * ------------------------------------------------------------------------------
 * decisions
 * ------------------------------------------------------------------------------
-.tran 1n 103.3u 0 50n
-.meas tran dec_first  find v(dec) at=3.15u
-.meas tran dec_second find v(dec) at=103.15u
+.tran 1n 105.1u 0 50n
+.meas tran dec_first  find v(dec) at=4.95u
+.meas tran dec_second find v(dec) at=104.95u
 .end

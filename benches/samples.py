@@ -18,8 +18,8 @@ DECK = ROOT / "benches" / "sample.sp"
 # ------------------------------------------------------------------------------
 # sample timing, as in sample.sp
 # ------------------------------------------------------------------------------
-FIRST = 0.2e-6
-SECOND = 100.2e-6
+FIRST = 2e-6
+SECOND = 102e-6
 FIRE_DELAY = 2.5e-6
 READ_AFTER = 2.95e-6    # decision read, before EN and FIRE fall
 LARGEST_STEP = 50e-9

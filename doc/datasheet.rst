@@ -129,12 +129,14 @@ The main sizes are given in the table below.
    * - Cell
      - Contents
    * - rm_divider
-     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um with its gate on VDDA; rhigh 0.5 um wide, Ra in
+     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um with its gate on VDDA, and an sg13_hv NMOS
+       0.15/2 um that holds the node between them at VDDA while the divider is off; rhigh 0.5 um wide, Ra in
        eight sections, 15 trim steps, Rb in three sections, Rh; about 5.5 Mohm
    * - rm_lshift
      - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
-       leg with NMOS cascodes on VDDA, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL (2/2 um on GN,
-       1/1 um on GNB); powers up with GN high
+       leg with NMOS cascodes, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL (2/2 um on GN,
+       1/1 um on GNB), 10 fF MIM bootstrap from each diode drain to its cascode source; a loss-of-VDDA sense
+       (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when VDDA is lost; powers up with GN high
    * - rm_trimmux
      - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves
    * - rm_hyst
@@ -154,15 +156,14 @@ The main sizes are given in the table below.
 ------------------
 
 The figures below come from the schematic, with every analog block as transistors and, in the whole-monitor
-benches, the sequencer as kit cells. They were made by `signoff run signoff/rousemon.toml` in `.ci/run` on a clean
-clone of commit f76fc0e; later commits change only the retries of the whole-monitor benches and the documents.
-In that run the function bench stalled in all three of its runs at the typical and slow corners. Its figures
-there come from the runs that the retries now add, simulated by hand with ngspice on the same decks: the fourth
-(abstol of 100 pA) at the slow corner and the fifth (reltol of 3e-4) at the typical one, where the fourth had
-stalled at 112 us. No block is drawn
-yet, so no figure is extracted, although the specification sets the threshold, decision-time and offset rows on
-the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a
-2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V rail.
+benches, the sequencer as kit cells, each at the configuration's tolerances. The trip, ripple, monitor (typical and
+slow), power, stress and start figures come from `.ci/run` on a clean clone of commit 73b2b30, stopped while
+the fast function run was in its second run. The sample benches and kick then changed to power the analog blocks up
+from zero, because the operating point with every supply up did not converge at the typical corner, and their
+figures, with the fast function run, come from `signoff sim signoff/rousemon.toml` on the committed decks. No
+block is drawn yet, so no figure is extracted, although the specification sets the threshold, decision-time and
+offset rows on the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs
+passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V rail.
 
 .. list-table::
    :header-rows: 1
@@ -176,19 +177,25 @@ the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.0
    * - threshold
      - worst error from 2.90 V after trim, 9 supply and temperature points
      - at most 30 mV
-     - 1 mV
-     - 2 mV
-     - 1 mV
+     - 1.5 mV
+     - 1.5 mV
+     - 1.5 mV
+   * - threshold_mc
+     - the same, worst of 30 mismatch samples
+     - at most 30 mV
+     - 10.7 mV
+     - not run
+     - not run
    * - trip
      - samples from the first below 2.90 V to FLAG
      - at most 3
-     - 2
+     - not measured (stall)
      - 3
      - 2
    * - no_false_trip
      - FLAG assertions at 3.05 V with 30 mV of 1 MHz ripple
      - 0
-     - 0
+     - not measured (stall)
      - 0
      - 0
    * - wake
@@ -206,75 +213,78 @@ the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.0
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - 3.36 mV
+     - 2.75 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - 34.21 nA
+     - 33.94 nA
      - not run
      - not run
    * - function
      - samples where FLAG differs from an ideal monitor
      - 0
-     - 0 (fifth run)
-     - 0 (fourth run)
      - 0
+     - 0
+     - 0 (second run)
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - 40.97 mV
-     - 22.23 mV
-     - 57.08 mV
+     - 40.73 mV
+     - 22.03 mV
+     - 57.13 mV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
      - 100.5 mV
-     - 100.5 mV
+     - 97.5 mV
      - 99.5 mV
    * - release (own)
      - rising threshold at the trimmed code
      - 2.97 to 3.03 V
-     - 3.001 V
-     - 3.002 V
-     - 3.001 V
+     - 3.0005 V
+     - 2.9995 V
+     - 3.0005 V
    * - oxide (own)
      - largest gate-source or gate-drain voltage of any sg13_hv device
      - at most 3.0 V
-     - 2.427 V
-     - 1.778 V
-     - 2.913 V
+     - 2.439 V
+     - 1.754 V
+     - 2.915 V
    * - drain (own)
      - largest drain-source voltage of any sg13_hv device
      - at most 3.0 V
-     - 2.446 V
-     - 2.076 V
-     - 2.913 V
+     - 2.439 V
+     - 2.107 V
+     - 2.915 V
    * - rail_first (own)
      - I(VRAIL) after the rail rises with VDDA at 0 V
      - at most 10 nA
-     - 0.005104 nA
-     - 0.007709 nA
-     - 0.2233 nA
+     - 0.0439 nA
+     - 0.0375 nA
+     - 0.339 nA
    * - vdda_lost (own)
      - I(VRAIL) after VDDA is lost while EN is high
      - at most 10 nA
-     - 641.4 nA
-     - 341.9 nA
-     - 1194 nA
+     - 0.0521 nA
+     - 0.0401 nA
+     - 0.340 nA
 
-The untrimmed threshold at code 8 lies within 1 mV of 2.90 V at every corner (trim bench), so the trim code is 8
-for the nominal circuit. Over the 30 mismatch samples of threshold_mc the worst error after trim was 12 mV. The
-analog current at the typical corner divides into 11.38 nA on VDDA and 22.83 nA on VRAIL, of which the
-divider's 600 nA for 3 us in every 100 us is 18 nA. The wake bench's earliest correct FIRE after EN, its margin
-for tap settling, is 1211 ns at the typical corner, 1758 ns at the slow and 742.2 ns at the fast one. The step
-of TAP at FIRE, which the keeper holds down, is 29.48 mV at the slow corner. The sequencer's own testbench gives
-0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
+Trip and no_false_trip give no figure at the typical corner, because ngspice stops both decks with "timestep too
+small" in both of their runs (design notes, item 4.9); both rows stand in signoff/pending. The analog current at
+the typical corner divides into 10.10 nA on VDDA and 23.83 nA on VRAIL. The untrimmed threshold at code 8 lies within 0.5 mV of 2.90 V at every corner, so the trim code is 8 for the
+nominal circuit; over the 30 mismatch samples the worst error after trim is 10.7 mV (sample 11). The wake bench's
+earliest correct FIRE after EN, its margin for tap settling, is 1211 ns at the typical corner, 1836 ns at the slow
+and 742 ns at the fast one. The kick bench splits its figure into the common-mode step of TAP and REFI over the
+first 3 ns after FIRE (39.87, 8.00 and 45.14 mV at typical, slow and fast), TAP less REFI where the comparator's
+outputs first part by 0.1 V (-7.73, -15.41 and 16.27 mV) and the peak of TAP after that point (30.06, 6.38 and
+57.13 mV). The step of TAP at FIRE in the decide bench is 29.49 mV at the slow corner. The sequencer's own
+testbench gives 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
 
-Two figures are plotted by doc/plots.py from the same CI run: the whole monitor through the function bench at the
-fast corner (monitor_fast.png), and the spread of the untrimmed offset over its 30 mismatch samples at the
-typical corner (offset_typ.png).
+The two plots are from an earlier CI run, of commit f76fc0e, before the changes of this revision: the whole
+monitor through the function bench at the fast corner (monitor_fast.png), and the spread of the untrimmed offset
+over its 30 mismatch samples at the typical corner (offset_typ.png). doc/plots.py draws both.
 
 .. image:: monitor_fast.png
 .. image:: offset_typ.png
@@ -288,14 +298,15 @@ and the parts that are not built stand in signoff/pending, which CI prints. The 
 below.
 
 - No block is drawn, so no figure is extracted, and the layout checks, the extracted re-simulation and the
-  layout fault are open.
+  layout fault are open. layout/rules.py, the project's own check of two of the kit's rules, waits for them.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
-- ngspice stalls on the whole-monitor runs, which get through only after several retries (design notes, item
-  4.9); the cause is not found.
-- The loss of VDDA while EN is high leaves the divider on (row vdda_lost, 641.4 nA at the typical corner).
+- ngspice stalls on some whole-monitor runs at the configuration's tolerances, and trip and no_false_trip have
+  no figure at the typical corner (design notes, item 4.9); the cause is not found.
+- With VDDA at 0 V and the rail up, sg13_hv devices see up to 3.5 V; no bench covers that state yet.
 - Kickback, a stretch row, is far above 1 mV.
-- The shortest bench of each block has not been run at the corner crossings outside CI.
+- At two corner crossings (ss and ff at 1.32 V and -40 C) the sample deck loses its operating point (design
+  notes, section 5).
 
 Two faults are planted as patches applied to a copy: the hysteresis switch driven from the wrong phase, which
 the hysteresis row must catch, and a one-of-three vote in the sequencer, which the sequencer's testbench must

@@ -219,6 +219,22 @@ come from its own development decks with an rhigh stand-in for the divider.
    session. A trim run at the typical corner took 61 transients in 359 s on a loaded machine, against 74
    separate runs before. A single-sample step stops the transient before the first EN falls.
 
+4.13 Operating point of the sample deck with the loss sense
+   With the level shifter's loss-of-VDDA sense in place, the sample deck, which started from an operating point
+   with every supply up, lost that operating point at the typical corner in both of its runs, in the clean-clone
+   CI run of commit 73b2b30: trim, wake and hyst gave no figure there, and 5 of 30 mismatch samples of trim and
+   offset failed alike. The kick deck failed the same way. Both decks now power the analog blocks up from zero,
+   VDDA in 20 ns and the rail in 1 us, as the whole-monitor decks do, and the first sample starts at 2 us.
+
+4.14 Runs that needed a second run
+   In the runs that the README's results name, five simulations needed their second run, each with half the
+   largest step, and each got through it. Three trim mismatch samples at the typical corner (2, 10 and 28)
+   stalled 6.5 to 10.7 ns into a FIRE edge, and the slow decide run 16.7 ns into one; ngspice named the nodes
+   vrail, trim0 and xt0.net1. The fast function run stalled at 1.713 ms at a request edge (node trim0). The trip and ripple decks
+   stalled in both runs at the typical corner, at 1.31 to 1.41 ms, which leaves those rows without a figure
+   there. In the signoff sim run on 7 cores trim took about 25 minutes for its 33 runs, offset about 7, and
+   beside it the fast function bench about 25 minutes for its two runs.
+
 5. Corner crossings
 -------------------
 
