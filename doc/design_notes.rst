@@ -235,6 +235,12 @@ come from its own development decks with an rhigh stand-in for the divider.
    there. In the signoff sim run on 7 cores trim took about 25 minutes for its 33 runs, offset about 7, and
    beside it the fast function bench about 25 minutes for its two runs.
 
+4.15 Ripple deck lost its operating point at the slow corner
+   The ripple source sat in series with the rail from the start, so the operating point saw 30 mV of rail while
+   everything else was at 0 V, and at the slow corner it failed in both runs (`signoff sim ... ripple --corner
+   slow`, schematic). The ripple now starts from zero at 0.75 us, which keeps its trough on every FIRE edge;
+   in the clean-clone CI run of 73b2b30 the slow ripple bench then gave 0 flag assertions on its first run.
+
 5. Corner crossings
 -------------------
 
