@@ -21,10 +21,10 @@ vc0     c0      0  0
 vc1     c1      0  0
 vc2     c2      0  0
 vc3     c3      0  {vdd}
-ven     ens     0  pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0 101u 0 101.001u {vdd}
-+                      104u {vdd} 104.001u 0)
-vfire   fires   0  pwl(0 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0 103.5u 0
-+                      103.501u {vdd} 104u {vdd} 104.001u 0)
+ven     ens     0  pwl(0 0 1u 0 1.0001u {vdd} 4u {vdd} 4.0001u 0 101u 0 101.0001u {vdd}
++                      104u {vdd} 104.0001u 0)
+vfire   fires   0  pwl(0 0 3.5u 0 3.5001u {vdd} 4u {vdd} 4.0001u 0 103.5u 0
++                      103.5001u {vdd} 104u {vdd} 104.0001u 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 

@@ -52,42 +52,46 @@ def logic_level(volts, supply):
 def find_threshold(trips, low, high, steps, widenings=4):
     """Rail voltage at which the monitor starts to trip, by bisection.
 
-    trips(rail) is True when a sample at that rail flags it as low. Both ends of
-    the window are simulated first. Where they agree, the window is moved by its
-    own width towards the crossing, at most `widenings` times, and a window that
-    never brackets the crossing is an error. A window whose low end passes and
-    whose high end trips is an error too, since the decision has the wrong sign.
+    trips(rail) is True when a sample at that rail flags it as low. The window is
+    bisected first. Where the steps saw both decisions, both ends of the final
+    interval were simulated and bracket the crossing. Where every step gave the
+    same decision, the untouched window ends are simulated too: a window whose low
+    end passes and whose high end trips is an error, since the decision has the
+    wrong sign, and ends that agree move the window by its own width towards the
+    crossing, at most `widenings` times, before it is bisected again.
     Returns (threshold, evaluations).
     """
     if not high > low or steps < 1:
         raise MeasureError("the search window must be ordered and take at least one step")
     width = high - low
-    low_trips, high_trips = trips(low), trips(high)
-    evaluations = 2
-    moves = 0
-    while low_trips == high_trips:
+    evaluations = 0
+    for moves in range(widenings + 1):
+        bottom, top = low, high
+        seen = set()
+        for _ in range(steps):
+            middle = 0.5 * (bottom + top)
+            decision = trips(middle)
+            evaluations += 1
+            seen.add(decision)
+            if decision:
+                bottom = middle
+            else:
+                top = middle
+        if len(seen) == 2:
+            return 0.5 * (bottom + top), evaluations
+
+        # every step agreed: judge the window by its ends
+        low_trips, high_trips = trips(low), trips(high)
+        evaluations += 2
+        if low_trips and not high_trips:
+            return 0.5 * (bottom + top), evaluations
+        if high_trips and not low_trips:
+            raise MeasureError(f"the decision has the wrong sign: {low:.4f} V passes and {high:.4f} V trips")
         if moves == widenings:
-            raise MeasureError(f"no crossing between {low:.4f} and {high:.4f} V after {moves} moves")
-        moves += 1
-        if low_trips:
-            low, low_trips = high, high_trips
-            high = high + width
-            high_trips = trips(high)
-        else:
-            high, high_trips = low, low_trips
-            low = low - width
-            low_trips = trips(low)
-        evaluations += 1
-    if not low_trips:
-        raise MeasureError(f"the decision has the wrong sign: {low:.4f} V passes and {high:.4f} V trips")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if trips(middle):
-            low = middle
-        else:
-            high = middle
-        evaluations += 1
-    return 0.5 * (low + high), evaluations
+            break
+        shift = width if low_trips else -width
+        low, high = low + shift, high + shift
+    raise MeasureError(f"no crossing between {low:.4f} and {high:.4f} V after {widenings} moves")
 
 
 def worst_error(points, target):

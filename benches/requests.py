@@ -15,11 +15,11 @@ FIRST = 10e-6        # rise 0 of sample 0
 PERIOD = 100e-6
 CYCLE = 1e-6
 CYCLES = 5
-EDGE = 1e-9
+EDGE = 0.1e-9
 
 
 def microseconds(seconds):
-    return f"{seconds * 1e6:.3f}u"
+    return f"{seconds * 1e6:.4f}u"
 
 
 def pulses(starts, width):
@@ -53,7 +53,7 @@ def main():
         ".subckt bench_requests CLKS STARTS RSTS VSS",
         *source("vclk", "CLKS", pulses(rises, CYCLE / 2)),
         *source("vstart", "STARTS", pulses(starts, CYCLE)),
-        "vrst    RSTS VSS pwl(0 0 2u 0 2.001u {vdd})",
+        "vrst    RSTS VSS pwl(0 0 2u 0 2.0001u {vdd})",
         ".ends bench_requests",
     ]
     print("\n".join(lines))

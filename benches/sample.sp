@@ -24,7 +24,7 @@ rousemon two samples of the analog core
 .param first  = 2u
 .param second = 102u
 .param width  = 3u
-.param edge   = 1n
+.param edge   = 0.1n
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls

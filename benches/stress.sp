@@ -22,10 +22,10 @@ vc0     c0      0  0
 vc1     c1      0  0
 vc2     c2      0  0
 vc3     c3      0  {vdd}
-ven     ens     0  pwl(0 0 5u 0 5.01u {vdd} 8u {vdd} 8.01u 0 18u 0 18.01u {vdd}
-+                      21u {vdd} 21.01u 0)
-vfire   fires   0  pwl(0 0 7.5u 0 7.51u {vdd} 8u {vdd} 8.01u 0 20.5u 0 20.51u {vdd}
-+                      21u {vdd} 21.01u 0)
+ven     ens     0  pwl(0 0 5u 0 5.0001u {vdd} 8u {vdd} 8.0001u 0 18u 0 18.0001u {vdd}
++                      21u {vdd} 21.0001u 0)
+vfire   fires   0  pwl(0 0 7.5u 0 7.5001u {vdd} 8u {vdd} 8.0001u 0 20.5u 0 20.5001u {vdd}
++                      21u {vdd} 21.0001u 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 

@@ -241,6 +241,20 @@ come from its own development decks with an rhigh stand-in for the divider.
    slow`, schematic). The ripple now starts from zero at 0.75 us, which keeps its trough on every FIRE edge;
    in the clean-clone CI run of 73b2b30 the slow ripple bench then gave 0 flag assertions on its first run.
 
+4.16 Cause of the stalls
+   With `set ngdebug` in the start-up file, ngspice showed that every node of the stalled sequencer deck
+   was NaN: one Newton iteration had given NaN, the run kept it on each shorter step and ended with
+   "timestep too small", so the node that the message names is only the first in matrix order. Every such
+   stall began at the corner of an ideal source edge, where the first step after the breakpoint is a tenth
+   of the edge. The source edges of the benches (requests, EN, FIRE, trim and reset drivers) are now 0.1 ns
+   instead of 1 ns. They drive kit buffers on the bench supply, which set the edges that the IP sees. Over
+   108 runs of the sequencer deck (ss, tt and ff, -40, 27 and 105 C, 1.08, 1.2 and 1.32 V, four step
+   settings) at the configuration's tolerances, 1 ns edges stalled 8 times and 0.1 ns or 0.02 ns edges
+   never; without GIDL, or with Gear order 1, 0.1 fF on every node or ten times the Newton iterations the
+   1 ns edges still stalled (8, 12 and 6 of 108 runs, and 2 of 36). With the new edges the trip, ripple and monitor
+   benches passed at the typical corner on their first run (`signoff sim ... --corner typ`, schematic),
+   where the trip and ripple decks had stalled in both runs before.
+
 5. Corner crossings
 -------------------
 

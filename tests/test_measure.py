@@ -27,7 +27,16 @@ def test_threshold_inside_window():
     trips, calls = counted(2.9031)
     found, evaluations = find_threshold(trips, 2.884, 2.916, 8)
     assert found == pytest.approx(2.9031, abs=0.032 / 2 ** 8)
-    assert evaluations == len(calls) == 10
+    assert evaluations == len(calls) == 8
+
+
+def test_threshold_at_window_edge_checks_the_ends():
+    for threshold in (2.8842, 2.9158):
+        trips, calls = counted(threshold)
+        found, evaluations = find_threshold(trips, 2.884, 2.916, 5)
+        assert found == pytest.approx(threshold, abs=0.032 / 2 ** 5)
+        assert evaluations == len(calls) == 7
+        assert 2.884 in calls and 2.916 in calls
 
 
 def test_threshold_above_window_is_followed():

@@ -23,8 +23,8 @@ def test_five_clock_rises_a_sample_one_start_each():
     start = re.search(r"vstart\s+STARTS VSS pwl\(([^)]*)\)", text)[1].split()
     clock_rises = [float(clock[index].rstrip("u")) for index in range(2, len(clock), 2)
                    if clock[index + 1] == "{vdd}" and clock[index - 1] == "0"]
-    assert clock_rises[:6] == [10.001, 11.001, 12.001, 13.001, 14.001, 110.001]
+    assert clock_rises[:6] == [10.0001, 11.0001, 12.0001, 13.0001, 14.0001, 110.0001]
     assert len(clock_rises) == 150
     start_rises = [float(start[index].rstrip("u")) for index in range(2, len(start), 2)
                    if start[index + 1] == "{vdd}" and start[index - 1] == "0"]
-    assert start_rises[:2] == [9.501, 109.501] and len(start_rises) == 30
+    assert start_rises[:2] == [9.5001, 109.5001] and len(start_rises) == 30
