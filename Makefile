@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout test signoff check crossings clean
+.PHONY: all netlist layout rules test signoff check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/rm_*.py))
@@ -30,6 +30,12 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -r $<
 
+# LU.b and wide-line spacing of every drawn block, beside the kit's DRC
+rules: layout
+	@status=0; for gds in $(LAYOUTS); do \
+	  echo "$$gds"; $(PYTHON) layout/rules.py $$gds || status=1; \
+	done; exit $$status
+
 # sequencer testbench, RTL and gate level
 .PHONY: seq-tb seq-tb-gate
 
@@ -49,7 +55,7 @@ signoff: all
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # corner crossings, run by hand outside CI
 crossings: all

@@ -12,12 +12,14 @@ oxide and drain voltages of the sg13_hv devices
 * The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us, so
 * that each level-shifter node starts where the chip leaves it. Then two
 * samples, EN high for 3 us and low for 10 us, each fired 2.5 us after EN.
-vdda    vdda    0  pwl(0 0 20n {vdd})
-vbench  vbench  0  {vdd}
+* VDDA is lost at 25 us with the rail up, with the bench drivers and the
+* reference, and the run ends 10 us later in that state.
+vdda    vdda    0  pwl(0 0 20n {vdd} 25u {vdd} 25.02u 0)
+vbench  vbench  0  pwl(0 {vdd} 25u {vdd} 25.02u 0)
 vrail   railsrc 0  pwl(0 0 1u {vrail})
 rrail   railsrc vrail 100                                     $ rail source impedance
 cvrail  vrail   0  10p
-vref    vrefsrc 0  0.7
+vref    vrefsrc 0  pwl(0 0.7 25u 0.7 25.02u 0)
 vc0     c0      0  0
 vc1     c1      0  0
 vc2     c2      0  0
@@ -31,7 +33,7 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
 * The largest step is a parameter, which a second run halves.
 .param tmax = 5n
-.tran 5n 31u 0 {tmax}
+.tran 5n 35u 0 {tmax}
 
 * Switch gate swing
 .meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1 td=5u
@@ -52,8 +54,10 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 .meas tran mdg_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.gn))')
 .meas tran mdb_vox max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.gnb))')
 .meas tran mdb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.gnb))')
-.meas tran mcg_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yg)),abs(v(vdda)-v(xh.xdut.xshift.xg)))')
-.meas tran mcg_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.xshift.yg))')
+.meas tran mcu_vox max par('max(abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.zg)),abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.xg)))')
+.meas tran mcu_vds max par('abs(v(xh.xdut.xshift.xg)-v(xh.xdut.xshift.zg))')
+.meas tran mcg_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.yg)),abs(v(vdda)-v(xh.xdut.xshift.zg)))')
+.meas tran mcg_vds max par('abs(v(xh.xdut.xshift.zg)-v(xh.xdut.xshift.yg))')
 .meas tran mcb_vox max par('max(abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.yb)),abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.xb)))')
 .meas tran mcb_vds max par('abs(v(xh.xdut.xshift.xb)-v(xh.xdut.xshift.yb))')
 .meas tran mng_vox max par('max(abs(v(xh.en)-0),abs(v(xh.en)-v(xh.xdut.xshift.yg)))')
@@ -62,30 +66,30 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 .meas tran mnb_vds max par('abs(v(xh.xdut.xshift.yb)-0)')
 .meas tran ms_vox max par('max(abs(v(xh.xdut.gn)-v(vrail)),abs(v(xh.xdut.gn)-v(xh.xdut.xdiv.mid)))')
 .meas tran ms_vds max par('abs(v(xh.xdut.xdiv.mid)-v(vrail))')
-.meas tran mc_vox max par('max(abs(v(vdda)-v(xh.xdut.xdiv.mid)),abs(v(vdda)-v(xh.xdut.xdiv.top)))')
+.meas tran mc_vox max par('max(abs(v(xh.xdut.lower)-v(xh.xdut.xdiv.mid)),abs(v(xh.xdut.lower)-v(xh.xdut.xdiv.top)))')
 .meas tran mc_vds max par('abs(v(xh.xdut.xdiv.top)-v(xh.xdut.xdiv.mid))')
 
 * Loss-of-VDDA sense and the divider's idle hold
-.meas tran mlg_vox max par('max(abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.xshift.lower)),abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.gn)))')
-.meas tran mlg_vds max par('abs(v(xh.xdut.xshift.lower)-v(xh.xdut.gn))')
-.meas tran mlb_vox max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.xshift.lower)),abs(v(xh.xdut.gn)-v(xh.xdut.xshift.gnb)))')
-.meas tran mlb_vds max par('abs(v(xh.xdut.xshift.lower)-v(xh.xdut.xshift.gnb))')
-.meas tran msl_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.lost)),abs(v(vdda)-v(xh.xdut.xshift.lower)))')
-.meas tran msl_vds max par('abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.lower))')
+.meas tran mlg_vox max par('max(abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.lower)),abs(v(xh.xdut.xshift.gnb)-v(xh.xdut.gn)))')
+.meas tran mlg_vds max par('abs(v(xh.xdut.lower)-v(xh.xdut.gn))')
+.meas tran mlb_vox max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.lower)),abs(v(xh.xdut.gn)-v(xh.xdut.xshift.gnb)))')
+.meas tran mlb_vds max par('abs(v(xh.xdut.lower)-v(xh.xdut.xshift.gnb))')
+.meas tran msl_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.lost)),abs(v(vdda)-v(xh.xdut.lower)))')
+.meas tran msl_vds max par('abs(v(xh.xdut.xshift.lost)-v(xh.xdut.lower))')
 .meas tran mrl_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.lost)),abs(v(vdda)))')
 .meas tran mrl_vds max par('abs(v(xh.xdut.xshift.lost))')
-.meas tran msv_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.vcb)),abs(v(vdda)-v(xh.xdut.xshift.lower)))')
-.meas tran msv_vds max par('abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.xshift.lower))')
+.meas tran msv_vox max par('max(abs(v(vdda)-v(xh.xdut.xshift.vcb)),abs(v(vdda)-v(xh.xdut.lower)))')
+.meas tran msv_vds max par('abs(v(xh.xdut.xshift.vcb)-v(xh.xdut.lower))')
 .meas tran mpv_vox max par('max(abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.vcb)),abs(v(xh.xdut.xshift.lost)-v(vdda)))')
 .meas tran mpv_vds max par('abs(v(xh.xdut.xshift.vcb)-v(vdda))')
 .meas tran mfy_vox max par('max(abs(v(xh.xdut.xshift.lost)-v(xh.xdut.xshift.yb)),abs(v(xh.xdut.xshift.lost)))')
 .meas tran mfy_vds max par('abs(v(xh.xdut.xshift.yb))')
-.meas tran mm_vox  max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.xdiv.mid)),abs(v(xh.xdut.gn)-v(vdda)))')
-.meas tran mm_vds  max par('abs(v(xh.xdut.xdiv.mid)-v(vdda))')
+.meas tran mm_vox  max par('max(abs(v(xh.xdut.gn)-v(xh.xdut.xdiv.mid)),abs(v(xh.xdut.gn)-v(xh.xdut.lower)))')
+.meas tran mm_vds  max par('abs(v(xh.xdut.xdiv.mid)-v(xh.xdut.lower))')
 
 * Worst of all
-.meas tran vox_shift param='max(mpg_vox, max(mpb_vox, max(mdg_vox, max(mdb_vox, max(mcg_vox, max(mcb_vox, max(mng_vox, mnb_vox)))))))'
-.meas tran vds_shift param='max(mpg_vds, max(mpb_vds, max(mdg_vds, max(mdb_vds, max(mcg_vds, max(mcb_vds, max(mng_vds, mnb_vds)))))))'
+.meas tran vox_shift param='max(mpg_vox, max(mpb_vox, max(mdg_vox, max(mdb_vox, max(mcg_vox, max(mcu_vox, max(mcb_vox, max(mng_vox, mnb_vox))))))))'
+.meas tran vds_shift param='max(mpg_vds, max(mpb_vds, max(mdg_vds, max(mdb_vds, max(mcg_vds, max(mcu_vds, max(mcb_vds, max(mng_vds, mnb_vds))))))))'
 .meas tran vox_sense param='max(mlg_vox, max(mlb_vox, max(msl_vox, max(mrl_vox, max(msv_vox, max(mpv_vox, mfy_vox))))))'
 .meas tran vds_sense param='max(mlg_vds, max(mlb_vds, max(msl_vds, max(mrl_vds, max(msv_vds, max(mpv_vds, mfy_vds))))))'
 .meas tran vox_max_v param='max(vox_shift, max(vox_sense, max(ms_vox, max(mc_vox, mm_vox))))'

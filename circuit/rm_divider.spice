@@ -1,20 +1,23 @@
 * ------------------------------------------------------------------------------
 * rm_divider.spice  switched rhigh divider with trim taps
 * ------------------------------------------------------------------------------
-.subckt rm_divider VRAIL GN VDDA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
+.subckt rm_divider VRAIL GN LOWER VDDA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + T15 H VSS
 
 * Rail switch
-* The second PMOS holds node MID near VDDA plus a threshold while the divider is
-* off, so the off switch never sees the whole rail from gate to drain.
+* The second PMOS holds node MID near LOWER while the divider is off, so the
+* off switch never sees the whole rail from gate to drain. Its gate is on
+* LOWER rather than VDDA, so that it stays off with VDDA lost and the divider
+* string cannot drain LOWER through it.
 XMS    MID   GN    VRAIL VRAIL sg13_hv_pmos w=6u l=0.5u ng=2      $ with XMC, 0.05% of the string at typ
-XMC    TOP   VDDA  MID   VRAIL sg13_hv_pmos w=6u l=0.5u ng=2      $ 6/0.5
+XMC    TOP   LOWER MID   VRAIL sg13_hv_pmos w=6u l=0.5u ng=2      $ 6/0.5
 
 * Idle level of MID
 * With both PMOS off, MID was set by fA of leakage alone and the matrix was
-* near singular. This NMOS holds MID at VDDA while GN is high and is off
-* while the divider is on.
-XMM    MID   GN    VDDA  VSS   sg13_hv_nmos w=0.15u l=2u
+* near singular. This NMOS holds MID at LOWER, the level shifter's low stop
+* near 1.1 V, while GN is high, and is off while the divider is on. Held at
+* VDDA instead, MID fell to 0 V with VDDA lost and left the rail across XMS.
+XMM    MID   GN    LOWER VSS   sg13_hv_nmos w=0.15u l=2u
 
 * Ra, eight sections
 XRA1   TOP   RA1   VSS   rhigh w=0.5u l=158.46u

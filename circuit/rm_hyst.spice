@@ -10,6 +10,4 @@ XI2    G     HYSB  VDDA  VSS   sg13g2_inv_1
 * Switch
 XMH    H     G     VSS   VSS   sg13_lv_nmos w=4u l=0.13u ng=2     $ 4/0.13, Ron under 2% of Rh
 
-* Wiring, estimates
-CWG    G     VSS   1f
 .ends rm_hyst

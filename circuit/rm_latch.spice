@@ -34,9 +34,4 @@ XCUTB   CUTB  CUTD  VDDA  VSS         sg13g2_inv_1
 XTAILB  TAILB FIRED ARM   VDDA  VSS   sg13g2_nand2_1
 XRST    RST   FIRE  CUTB  VDDA  VSS   sg13g2_nand2_1
 
-* wire load, estimate
-CTAILB  TAILB VSS   2f
-CRST    RST   VSS   2f
-CDEC    DEC   VSS   1f
-
 .ends rm_latch

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * rm_lshift.spice  VDDA to VRAIL level shifter for the divider switch
 * ------------------------------------------------------------------------------
-.subckt rm_lshift EN GN VRAIL VDDA VSS
+.subckt rm_lshift EN GN LOWER VRAIL VDDA VSS
 
 * Enable inverse
 XINV   ENB   EN    VDDA  VSS   sg13g2_inv_1
@@ -32,8 +32,13 @@ XMDB   XB    XB    GNB   VRAIL sg13_hv_pmos w=0.5u  l=1u
 * Cascodes
 * The drain of an idle diode floats up to VRAIL, so a cascode keeps it off the
 * switched NMOS. The GNB leg's cascode takes its gate from VCB, which is VDDA
-* while VDDA is present and follows LOWER once it is lost.
-XMCG   XG    VDDA  YG    VSS   sg13_hv_nmos w=1u    l=0.6u
+* while VDDA is present and follows LOWER once it is lost. The GN leg has two
+* in series: with VDDA lost the lower one is off, and the upper one, on VCB,
+* holds the idle diode drain away from a gate at 0 V (3.46 V across one
+* cascode on VDDA at the fast corner). Each is twice as wide as the GNB leg's
+* one, so the leg keeps its strength.
+XMCU   XG    VCB   ZG    VSS   sg13_hv_nmos w=2u    l=0.6u
+XMCG   ZG    VDDA  YG    VSS   sg13_hv_nmos w=2u    l=0.6u
 XMCB   XB    VCB   YB    VSS   sg13_hv_nmos w=1u    l=0.6u
 
 * Pull-downs

@@ -2,8 +2,8 @@
 * rousemon_core.spice  analog core of the brown-out monitor
 * ------------------------------------------------------------------------------
 .subckt rousemon_core VRAIL VDDA VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 EN FIRE HYS DEC
-xshift  EN GN VRAIL VDDA VSS                                  rm_lshift
-xdiv    VRAIL GN VDDA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+xshift  EN GN LOWER VRAIL VDDA VSS                            rm_lshift
+xdiv    VRAIL GN LOWER VDDA T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +       H VSS                                                 rm_divider
 xmux    T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +       TRIM0 TRIM1 TRIM2 TRIM3 TAP VDDA VSS                  rm_trimmux

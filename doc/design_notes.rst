@@ -115,10 +115,22 @@ come from its own development decks with an rhigh stand-in for the divider.
    at VDDA while the divider is off.
 
 2.11 Overstress with VDDA lost
-   With VDDA at 0 V and the rail up, XMCG sees up to 3.51 V from gate to drain at the fast corner (2.97 V at
+   With VDDA at 0 V and the rail up, XMCG saw up to 3.51 V from gate to drain at the fast corner (2.97 V at
    typ), and XMS, XMC and XMM in the divider 3.3 to 3.6 V, from a scratch deck of the start sequence followed
-   by a return of VDDA and a second sample. The stress bench does not cover that state yet, and no fix has
-   been made; the item stands in signoff/pending.
+   by a return of VDDA and a second sample. The stress bench now ends with VDDA lost for 10 us with the rail
+   up, so the oxide and drain rows hold that state (section 2.12).
+
+2.12 Divider and cascode held up with VDDA lost
+   XMM held MID at VDDA, so with VDDA lost MID fell to 0 V and XMS had the rail across it. XMM now ties MID to
+   LOWER, the level shifter's low stop near 1.1 V, which is a new port of rm_lshift and rm_divider. That alone
+   let XMC, whose gate was on VDDA, drain LOWER through the divider string: GNB followed it to 0.05 V and the
+   pull-ups saw 3.55 V. XMC's gate is now on LOWER too, which keeps it off with MID at LOWER. For XMCG, a gate
+   on VCB (LOWER with VDDA lost) was tried first: the GN leg then conducted into VDDA through the channel of
+   XMKG, GN fell to 1.8 V and the rail drew 2.35 uA at the fast corner. The GN leg now has two cascodes in
+   series, 2/0.6 um each: the lower on VDDA is off with VDDA lost, and the upper on VCB holds the idle diode
+   drain. At the fast corner the worst oxide figure fell from 3.46 to 2.76 V and the worst drain figure to
+   2.76 V, with vdda_lost 0.23 nA, and GN still falls in 17.9 ns (21.8 ns before); at the slow corner 1.75 and
+   2.29 V, with GN falling in 114 ns as before (`signoff sim ... stress` and `start`, schematic).
 
 3. Sequencer
 ------------

@@ -131,14 +131,16 @@ of a clean-clone CI run and reran single decks.
      - In rm_lshift, LOWER (the lower of GN and GNB) feeds two PMOS gated by VDDA that raise LOST and VCB once
        VDDA is gone. The GNB leg's cascode takes its gate from VCB, and an NMOS gated by LOST pulls the leg's
        source down, so GNB falls to its stop and GN goes to the rail. With VDDA present LOST is 0 V and VCB
-       is VDDA, and no path conducts.
-     - start at every corner, rows vdda_lost and rail_first. The stress of every sg13_hv device with VDDA at
-       0 V after a sample is not yet a bench; it stands in the open items.
+       is VDDA, and no path conducts. With VDDA lost, MID is held at LOWER and XMC's gate is on LOWER, and
+       the GN leg has a second cascode on VCB, so no sg13_hv device sees more than 2.76 V at the fast corner.
+     - start at every corner, rows vdda_lost and rail_first; stress at every corner, which ends with VDDA
+       lost and the rail up, rows oxide and drain.
    * - T2
      - The node MID between the off divider switch and its cascode was set by fA of leakage alone, which made
        the matrix near singular: 57 failed operating points and 6 stalls in one CI run.
      - high
-     - An sg13_hv NMOS (0.15/2 um) from MID to VDDA, gated by GN, holds MID at VDDA while the divider is off.
+     - An sg13_hv NMOS (0.15/2 um) from MID to LOWER, gated by GN, holds MID near 1.1 V while the divider is
+       off.
      - every CI run: each command bench prints attempts, and the searches retries.
    * - T3
      - Retries with a looser tolerance changed decisions: a trim deck that stalled at reltol 1e-4 latched a
