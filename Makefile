@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout rules test signoff check crossings clean
+.PHONY: all netlist layout rules pictures test signoff check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/rm_*.py))
@@ -35,6 +35,10 @@ rules: layout
 	@status=0; for gds in $(LAYOUTS); do \
 	  echo "$$gds"; $(PYTHON) layout/rules.py $$gds || status=1; \
 	done; exit $$status
+
+# pictures of the drawn blocks for the datasheet, made by hand and committed
+pictures: layout
+	$(KLAYOUT) -r doc/layouts.py
 
 # sequencer testbench, RTL and gate level
 .PHONY: seq-tb seq-tb-gate

@@ -11,13 +11,6 @@ XM1     ON    INP   TAIL  INP   sg13_lv_pmos w=8u    l=0.3u  ng=4  $ 3x the curr
 XM2     OP    INN   TAIL  INN   sg13_lv_pmos w=8u    l=0.3u  ng=4
 +       as=1.52p  ad=2.12p  ps=9.52u  pd=14.12u
 
-* n-well to substrate, estimate
-* The MOS model has no well junction. The value assumes a 3.6 x 3.6 um well at
-* 0.7 V reverse bias, with 45 aF/um2 and 0.38 fF/um from the kit's deep n-well
-* to substrate diode.
-CW1     INP   VSS   6f
-CW2     INN   VSS   6f
-
 * input load
 * The tail couples into the megohm inputs through the source-well junction and
 * channel of the pair. These capacitors halve the common-mode step at FIRE.
@@ -39,10 +32,5 @@ XM4     OP    ON    VSS   VSS   sg13_lv_nmos w=1u    l=0.5u
 * reset
 XM5     ON    RST   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
 XM6     OP    RST   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
-
-* wire load, estimate
-CTAIL   TAIL  VSS   1f
-CON     ON    VSS   1.5f
-COP     OP    VSS   1.5f
 
 .ends rm_comparator

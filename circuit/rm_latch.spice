@@ -16,14 +16,19 @@ XM4     ONB   ON    VSS   VSS   sg13_lv_nmos w=0.3u  l=0.5u
 XDEC    DEC   ONB   DECB  VDDA  VSS   sg13g2_nand2_1
 XDECB   DECB  OPB   DEC   VDDA  VSS   sg13g2_nand2_1
 
-* either side decided
-XDONE   DONE  OPB   ONB   VDDA  VSS   sg13g2_nand2_1
+* either side decided and held
+* A side counts as decided once the decision latch holds its result. Taken
+* from the output inverters alone, the cut and the reset raced the decision
+* latch: in the extracted comparator at the slow corner the winner stopped
+* near 0.47 V and was cleared before the latch had flipped.
+XDONEN  DONE_ON ONB  DECB  VDDA  VSS  sg13g2_nor2_1
+XDONEP  DONE_OP OPB  DEC   VDDA  VSS  sg13g2_nor2_1
 
-* cut latch, set by DONE, cleared while FIRE is low
+* cut latch, set by either side, cleared while FIRE is low
 XFIREB  FIREB FIRE  VDDA  VSS         sg13g2_inv_1
 XFIRED  FIRED FIREB VDDA  VSS         sg13g2_inv_1
 XCUT    CUT   FIREB ARM   VDDA  VSS   sg13g2_nor2_1
-XARM    ARM   DONE  CUT   VDDA  VSS   sg13g2_nor2_1
+XARM    ARM   DONE_ON DONE_OP CUT VDDA VSS  sg13g2_nor3_1
 XCUTD   CUTD  CUT   VDDA  VSS         sg13g2_dlygate4sd3_1
 XCUTB   CUTB  CUTD  VDDA  VSS         sg13g2_inv_1
 

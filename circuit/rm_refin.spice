@@ -116,36 +116,40 @@ XN3_1  MC1   VDDA   REFI  VSS   sg13_lv_nmos w=0.3u l=0.13u
 XP3_1  MC1   VSS    REFI  VDDA  sg13_lv_pmos w=0.6u l=0.13u
 
 * Wiring, estimates
-CWT0   RT0   VSS   1f
-CWT1   RT1   VSS   1f
-CWT2   RT2   VSS   1f
-CWT3   RT3   VSS   1f
-CWT4   RT4   VSS   1f
-CWT5   RT5   VSS   1f
-CWT6   RT6   VSS   1f
-CWT7   RT7   VSS   1f
-CWT8   RT8   VSS   1f
-CWT9   RT9   VSS   1f
-CWT10  RT10  VSS   1f
-CWT11  RT11  VSS   1f
-CWT12  RT12  VSS   1f
-CWT13  RT13  VSS   1f
-CWT14  RT14  VSS   1f
-CWT15  RT15  VSS   1f
+* Each node carries what the drawn mux and the divider's tap wire put on its
+* twin: 0.75 fF of mux and 1 fF of wire on each tap, and the drawn mux's total
+* of 1.87, 2.15 and 2.73 fF on its first, second and third levels and 3.27 fF
+* on TAP (extracted).
+CWT0   RT0    VSS   1.75f
+CWT1   RT1    VSS   1.75f
+CWT2   RT2    VSS   1.75f
+CWT3   RT3    VSS   1.75f
+CWT4   RT4    VSS   1.75f
+CWT5   RT5    VSS   1.75f
+CWT6   RT6    VSS   1.75f
+CWT7   RT7    VSS   1.75f
+CWT8   RT8    VSS   1.75f
+CWT9   RT9    VSS   1.75f
+CWT10  RT10   VSS   1.75f
+CWT11  RT11   VSS   1.75f
+CWT12  RT12   VSS   1.75f
+CWT13  RT13   VSS   1.75f
+CWT14  RT14   VSS   1.75f
+CWT15  RT15   VSS   1.75f
 CWH    RH    VSS   1f
-CWA0   MA0   VSS   1f
-CWA1   MA1   VSS   1f
-CWA2   MA2   VSS   1f
-CWA3   MA3   VSS   1f
-CWA4   MA4   VSS   1f
-CWA5   MA5   VSS   1f
-CWA6   MA6   VSS   1f
-CWA7   MA7   VSS   1f
-CWB0   MB0   VSS   1f
-CWB1   MB1   VSS   1f
-CWB2   MB2   VSS   1f
-CWB3   MB3   VSS   1f
-CWC0   MC0   VSS   1f
-CWC1   MC1   VSS   1f
-CWR    REFI  VSS   3f
+CWA0   MA0   VSS   1.87f
+CWA1   MA1   VSS   1.87f
+CWA2   MA2   VSS   1.87f
+CWA3   MA3   VSS   1.87f
+CWA4   MA4   VSS   1.87f
+CWA5   MA5   VSS   1.87f
+CWA6   MA6   VSS   1.87f
+CWA7   MA7   VSS   1.87f
+CWB0   MB0   VSS   2.15f
+CWB1   MB1   VSS   2.15f
+CWB2   MB2   VSS   2.15f
+CWB3   MB3   VSS   2.15f
+CWC0   MC0   VSS   2.73f
+CWC1   MC1   VSS   2.73f
+CWR    REFI  VSS   3.27f
 .ends rm_refin

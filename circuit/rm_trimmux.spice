@@ -83,20 +83,4 @@ XP3_0  C0    TRIM3  TAP   VDDA  sg13_lv_pmos w=0.6u l=0.13u
 XN3_1  C1    TRIM3  TAP   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XP3_1  C1    SB3    TAP   VDDA  sg13_lv_pmos w=0.6u l=0.13u
 
-* Wiring, estimates
-CWA0   A0    VSS   1f
-CWA1   A1    VSS   1f
-CWA2   A2    VSS   1f
-CWA3   A3    VSS   1f
-CWA4   A4    VSS   1f
-CWA5   A5    VSS   1f
-CWA6   A6    VSS   1f
-CWA7   A7    VSS   1f
-CWB0   B0    VSS   1f
-CWB1   B1    VSS   1f
-CWB2   B2    VSS   1f
-CWB3   B3    VSS   1f
-CWC0   C0    VSS   1f
-CWC1   C1    VSS   1f
-CWT    TAP   VSS   3f
 .ends rm_trimmux

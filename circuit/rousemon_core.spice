@@ -11,4 +11,10 @@ xhyst   H HYS VDDA VSS                                        rm_hyst
 xref    VREF REFI VDDA VSS                                    rm_refin
 xcomp   TAP REFI TAILB RST EN OP ON VDDA VSS                  rm_comparator
 xlatch  OP ON FIRE TAILB RST DEC VDDA VSS                     rm_latch
+
+* Input n-wells to substrate, estimate
+* The extraction leaves out the n-well to substrate junction. Each input well
+* of the comparator is 6.2 x 3.8 um, 8.7 fF at 45 aF/um2 and 0.38 fF/um.
+CWTAP   TAP   VSS  8.7f
+CWREF   REFI  VSS  8.7f
 .ends rousemon_core

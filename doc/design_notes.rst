@@ -46,6 +46,32 @@ come from its own development decks with an rhigh stand-in for the divider.
    A 0.15/40 um keeper drew 90 nA while EN was high. With the input capacitors in place a 0.15/80 um keeper
    (48 nA) costs only about 1 ns at the slow corner.
 
+1.8 Cut and reset raced the decision latch
+   With the drawn comparator, the tail cut and the reset raced the decision latch at the slow corner. The cut
+   came from the output inverters alone, through a NAND of OPB and ONB, so when the winner passed 0.44 V the
+   tail was cut at once and the winner stopped near 0.47 V. RST then cleared it one delay cell later, before
+   the decision latch had flipped, and DEC kept its old value (comparator bench at 24 mV, extracted
+   comparator, `signoff sim signoff/rm_comparator.toml comparator --corner slow`). Holding the tail on for one
+   delay cell after the cut got the 24 mV case through (14.7 ns) but not the 1 mV decide bench. The cut is
+   now taken from the decision latch: a side counts as decided only when its inverter output is low and the
+   latch holds the matching result (two NOR gates and a three-input NOR in place of the NAND). The 24 mV case
+   then gives 14.7 ns at the slow corner with the extracted comparator, and the latch's own row is met.
+
+1.9 No decision at 1 mV in the extracted comparator at the slow corner
+   With the drawn comparator in the whole core, the decide bench at the slow corner finds no correct decision
+   at 1 mV of tap overdrive. After a sample decided 4.5 mV the other way, both outputs rise to about 0.385 V
+   and stay there for more than 300 ns with the tail on, so DEC keeps its old value. At FIRE the tail's step
+   lifts TAP and REFI by about 24 mV, and TAP less REFI swings by about 2.3 mV in the first 20 ns, through
+   zero, before it settles back near -1.3 mV. The same comparator alone, fed through 1 Mohm from ideal sources
+   with the latch's inverters as load, resolves 1.36 mV in under 50 ns. In the whole core, taking out the
+   extracted coupling of each input to its own output (0.66 fF) or of each output to the tail (1.45 fF) let it
+   decide, and neither a wider nor a shorter cross-coupled NMOS did. The extracted coupling adds to the
+   winner's own drain-well feedback into its input (item 1.5), and the margin at the slow corner is gone. The
+   row stands in signoff/pending with the runs behind it: the tail held one delay cell longer, the cut taken
+   from the decision latch (item 1.8), and the replica's wire estimates set to the drawn mux's
+   (`signoff sim signoff/rousemon.toml decide --corner slow`, extracted comparator, schematic of the rest but
+   the drawn mux and hysteresis switch).
+
 2. Source side
 --------------
 
@@ -292,3 +318,29 @@ come from its own development decks with an rhigh stand-in for the divider.
    stepping, and the retry with half the step failed the same way. With the level shifter as it was before
    its loss-of-VDDA sense the same deck converged; with a pull-down on the comparator's idle tail node it
    still failed. The cause inside the sense is not found, and the crossing stands in signoff/pending.
+
+6. Layout
+---------
+
+6.1 Dummies of the input pair
+   The first comparator layout shorted each pair's dummy fingers to the drain. They coupled each output into
+   its own input, and Magic gave one dummy per side 4.06 pF of source area against about 1.06 pF drawn, so the
+   slow decision at 24 mV doubled from 16.6 to 34.1 ns. The dummies are now islands with every terminal on
+   their input, which LVS drops and which carry no current (`signoff run signoff/rm_comparator.toml`).
+
+6.2 Mux wiring against the tap settling budget
+   The drawn trim mux carries about 44 fF of wiring on its 30 inner and tap nets, and every one of them loads
+   the string, because at each level one gate of a pair is on. At the slow corner the tap settles to within
+   242.6 uV 2.5 us after EN on the extracted mux, against 200 uV, and 122.4 uV on the schematic without
+   estimates (`signoff run signoff/rm_trimmux.toml`, extracted; `signoff sim ... --schematic`). Meeting it
+   needs about 13 fF less, for example a gate pair with shared drain diffusion and shared select poly; that
+   redraw is not done and the row stands in signoff/pending. The mux bench's largest step had to come down
+   too: with 20 ns steps the slow figure moved between 171 and 242 uV between two layouts that differ only in
+   where some wire capacitance goes, and with 2 ns or 5 ns steps both gave 245 uV. The bench now forces a step
+   corner every 4 ns from EN to the reading.
+
+6.3 Implant and well rules of the latch and mux
+   The latch's first run failed pSD.b where its taps and the second PMOS met the kit cells' pSD, M1.a and M1.b
+   at the corners of its ring and the Metal2 grid; the mux failed NW.a where a column's n-well met the
+   inverters' well. Each was mended in its layout script, and both blocks are clean in the kit's deck.
+

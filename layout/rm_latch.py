@@ -87,16 +87,18 @@ def via2(x, y):
 library = pya.Layout()
 library.read(STDCELL_GDS)
 kit = {}
-for name in ("sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_dlygate4sd3_1"):
+for name in ("sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_nor3_1", "sg13g2_inv_1", "sg13g2_dlygate4sd3_1"):
     kit[name] = layout.create_cell(name)
     kit[name].copy_tree(library.cell(name))
 
-WIDTH = {"sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_inv_1": 1.44, "sg13g2_dlygate4sd3_1": 4.32}
+WIDTH = {"sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_nor3_1": 2.40, "sg13g2_inv_1": 1.44,
+         "sg13g2_dlygate4sd3_1": 4.32}
 
 # via points of the cell pins, cell coordinates
 PINS = {
     "sg13g2_nand2_1":       {"Y": (0.96, 2.60), "A": (1.435, 1.685), "B": (0.475, 1.685)},
     "sg13g2_nor2_1":        {"Y": (1.00, 0.90), "A": (0.515, 1.685), "B": (1.42, 1.685)},
+    "sg13g2_nor3_1":        {"Y": (1.105, 2.52), "A": (0.48, 1.685), "B": (1.44, 1.685), "C": (1.92, 1.685)},
     "sg13g2_inv_1":         {"Y": (0.97, 2.40), "A": (0.47, 1.685)},
     "sg13g2_dlygate4sd3_1": {"X": (3.84, 2.60), "A": (0.60, 1.745)},
 }
@@ -104,9 +106,10 @@ PINS = {
 # instance, cell, pin nets in the schematic's order
 ROW = [
     ("XDEC",   "sg13g2_nand2_1",       {"Y": "DEC",   "A": "ONB",   "B": "DECB"}),
+    ("XDONEN", "sg13g2_nor2_1",        {"Y": "DONE_ON", "A": "ONB", "B": "DECB"}),
+    ("XARM",   "sg13g2_nor3_1",        {"Y": "ARM",   "A": "DONE_ON", "B": "DONE_OP", "C": "CUT"}),
+    ("XDONEP", "sg13g2_nor2_1",        {"Y": "DONE_OP", "A": "OPB", "B": "DEC"}),
     ("XDECB",  "sg13g2_nand2_1",       {"Y": "DECB",  "A": "OPB",   "B": "DEC"}),
-    ("XDONE",  "sg13g2_nand2_1",       {"Y": "DONE",  "A": "OPB",   "B": "ONB"}),
-    ("XARM",   "sg13g2_nor2_1",        {"Y": "ARM",   "A": "DONE",  "B": "CUT"}),
     ("XCUT",   "sg13g2_nor2_1",        {"Y": "CUT",   "A": "FIREB", "B": "ARM"}),
     ("XFIREB", "sg13g2_inv_1",         {"Y": "FIREB", "A": "FIRE"}),
     ("XFIRED", "sg13g2_inv_1",         {"Y": "FIRED", "A": "FIREB"}),
@@ -233,20 +236,21 @@ PORTS = {"DEC", "FIRE", "TAILB", "RST"}
 # OPB and ONB sit two tracks apart. Beside each other they coupled 1.9 fF, and
 # the falling side kicked the other through its weak 0.15 um pull-up.
 tracks = {
-    "OPB":   0,
-    "ONB":   2,
-    "CUT":   0,
-    "ARM":   1,
-    "FIRE":  2,
-    "CUTD":  1,
-    "FIREB": 3,
-    "CUTB":  3,
-    "DECB":  1,
-    "FIRED": 4,
-    "DONE":  3,
-    "DEC":   3,
-    "TAILB": 3,
-    "RST":   1,
+    "OPB":     0,
+    "ONB":     2,
+    "ARM":     5,
+    "DONE_OP": 1,
+    "DONE_ON": 1,
+    "CUT":     2,
+    "DECB":    3,
+    "DEC":     4,
+    "FIRE":    0,
+    "CUTD":    0,
+    "FIREB":   1,
+    "CUTB":    1,
+    "FIRED":   1,
+    "TAILB":   3,
+    "RST":     3,
 }
 if set(tracks) != set(pins):
     raise RuntimeError("the track table does not list every net of the row")

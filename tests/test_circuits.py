@@ -45,10 +45,10 @@ def test_block_is_one_subcircuit_of_kit_devices(block):
 
 
 @pytest.mark.parametrize("name", ["rousemon_core", "rousemon"])
-def test_levels_above_hold_no_devices_and_no_multiplier(name):
+def test_levels_above_hold_only_blocks_and_estimates(name):
     own = set(BLOCKS) | {"rousemon_core", "rm_seq"}
     for card in cards(CIRCUIT / f"{name}.spice"):
-        if card.startswith("."):
+        if card.startswith(".") or card[0].lower() == "c":
             continue
         assert card[0].lower() == "x", card
         assert instance_model(card) in own, card
