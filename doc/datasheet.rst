@@ -129,41 +129,105 @@ The main sizes are given in the table below.
    * - Cell
      - Contents
    * - rm_divider
-     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um with its gate on VDDA, and an sg13_hv NMOS
-       0.15/2 um that holds the node between them at VDDA while the divider is off; rhigh 0.5 um wide, Ra in
-       eight sections, 15 trim steps, Rb in three sections, Rh; about 5.5 Mohm
+     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um, both gated so that they stay off with VDDA
+       lost, and an sg13_hv NMOS 0.15/2 um that holds the node between them at the level shifter's low stop
+       while the divider is off; rhigh 0.5 um wide, Ra in eight sections, 15 trim steps, Rb in three
+       sections, Rh; about 5.5 Mohm
    * - rm_lshift
      - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
-       leg with NMOS cascodes, sg13_hv NMOS pull-downs 1/1.2 um, MOS guard capacitors to VRAIL (2/2 um on GN,
-       1/1 um on GNB), 10 fF MIM bootstrap from each diode drain to its cascode source; a loss-of-VDDA sense
-       (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when VDDA is lost; powers up with GN high
-   * - rm_trimmux
-     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves
-   * - rm_hyst
-     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS
+       leg with NMOS cascodes (two in series on the GN leg), sg13_hv NMOS pull-downs 1/1.2 um, MOS guard
+       capacitors to VRAIL (2/2 um on GN, 1/1 um on GNB), 10 fF MIM bootstrap from each diode drain to its
+       cascode source; a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when
+       VDDA is lost; powers up with GN high
+   * - rm_trimmux (drawn)
+     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves;
+       16.45 x 56.98 um
+   * - rm_hyst (drawn)
+     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS; 7.42 x 6.65 um
    * - rm_refin
-     - the divider's rhigh sections with both ends on VREF and a replica of the mux path at code 8
-   * - rm_comparator
-     - input PMOS 8/0.3 um, four fingers with inner shared sources, one n-well each; 30 fF MIM on each input;
-       tail switch 0.6/0.8 um; keeper 0.15/80 um; cross-coupled NMOS 1/0.5 um; reset NMOS 0.3/0.13 um
-   * - rm_latch
-     - output inverters with a threshold near 0.44 V, NAND SR latch, self-timed tail cut, RST return through a
-       kit delay cell
+     - the divider's rhigh sections with both ends on VREF and a replica of the mux path at code 8, with the
+       drawn mux's extracted capacitance as estimates on each node
+   * - rm_comparator (drawn)
+     - input PMOS 8/0.3 um, four fingers with inner shared sources and a dummy at each end, one n-well each;
+       30 fF MIM on each input; tail switch 0.6/0.8 um; keeper 0.15/80 um; cross-coupled NMOS 1/0.5 um; reset
+       NMOS 0.3/0.13 um; 84.31 x 14.74 um
+   * - rm_latch (drawn)
+     - output inverters with a threshold near 0.44 V, NAND SR latch, a tail cut that waits until the SR latch
+       holds the decision, RST return through a kit delay cell; 30.34 x 6.02 um
    * - rm_seq
      - SystemVerilog sequencer synthesised by Yosys to 33 kit cells (382 transistors)
+
+The comparator, the latch, the trim mux and the hysteresis switch are drawn, each by one KLayout script in
+layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
+configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
+and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
+figures from the clean-clone CI run of commit e2cd028; the wiring figure is the extraction's total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Wiring
+     - DRC, LVS
+     - Own row
+     - Typical
+     - Slow
+     - Fast
+   * - rm_comparator
+     - 1243 um2
+     - 38.0 fF
+     - clean, match
+     - FIRE to DEC at 24 mV, at most 50 ns
+     - 3.39 ns
+     - 14.41 ns
+     - 2.17 ns
+   * - rm_latch
+     - 183 um2
+     - 36.5 fF
+     - clean, match
+     - FIRE to the tail cut, at most 50 ns
+     - 3.72 ns
+     - 16.31 ns
+     - 2.41 ns
+   * - rm_trimmux
+     - 937 um2
+     - 113.5 fF
+     - clean, match
+     - tap settling 2.5 us after EN, at most 200 uV
+     - 19.8 uV
+     - 242.8 uV (unmet)
+     - 20.8 uV
+   * - rm_hyst
+     - 49 um2
+     - 2.7 fF
+     - clean, match
+     - closed switch against Rh, at most 2%
+     - 0.29%
+     - 0.23%
+     - 0.48%
+
+The extraction leaves out the n-well to substrate junction, so each comparator input carries a labelled
+estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The planted fault that draws
+the two input wells as one is caught by LVS. The project's own script, layout/rules.py, measures LU.b and the
+wide-line spacing on every drawn block in CI (`make rules`): the largest distance from N+ to a substrate tie
+is 1.92 um (hysteresis switch), the closest Metal1 beside a wide line is 0.35 um (comparator), and no block
+has a wide line on Metal2 or above.
+
+.. image:: layout_rm_comparator.png
+.. image:: layout_rm_latch.png
+.. image:: layout_rm_trimmux.png
+.. image:: layout_rm_hyst.png
 
 5. Characteristics
 ------------------
 
-The figures below come from the schematic, with every analog block as transistors and, in the whole-monitor
-benches, the sequencer as kit cells, each at the configuration's tolerances. The trip, ripple, monitor (typical and
-slow), power, stress and start figures come from `.ci/run` on a clean clone of commit 73b2b30, stopped while
-the fast function run was in its second run. The sample benches and kick then changed to power the analog blocks up
-from zero, because the operating point with every supply up did not converge at the typical corner, and their
-figures, with the fast function run, come from `signoff sim signoff/rousemon.toml` on the committed decks. No
-block is drawn yet, so no figure is extracted, although the specification sets the threshold, decision-time and
-offset rows on the extracted core. Typical is tt, 1.2 V, 27 C and a 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs
-passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V rail.
+The figures below come from `.ci/run` on a clean clone of commit e2cd028, each at the configuration's
+tolerances and on its first run unless marked. The comparator, the latch, the trim mux and the hysteresis
+switch are simulated from their extraction, the divider, level shifter and reference replica from their
+schematics, and the sequencer in the whole-monitor benches as kit cells. Typical is tt, 1.2 V, 27 C and a
+3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives
+and a 3.6 V rail.
 
 .. list-table::
    :header-rows: 1
@@ -177,114 +241,114 @@ passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V r
    * - threshold
      - worst error from 2.90 V after trim, 9 supply and temperature points
      - at most 30 mV
-     - 1.5 mV
-     - 1.5 mV
-     - 1.5 mV
+     - 4.5 mV
+     - 3.5 mV
+     - 6.5 mV
    * - threshold_mc
      - the same, worst of 30 mismatch samples
      - at most 30 mV
-     - 10.7 mV
+     - 9.7 mV in 29 samples; sample 25 stopped (open)
      - not run
      - not run
    * - trip
      - samples from the first below 2.90 V to FLAG
      - at most 3
-     - not measured (stall)
      - 3
-     - 2
+     - 3
+     - 3
    * - no_false_trip
      - FLAG assertions at 3.05 V with 30 mV of 1 MHz ripple
      - 0
-     - not measured (stall)
+     - 0
      - 0
      - 0
    * - wake
      - EN to the DEC edge, 10 mV beyond threshold
      - at most 3000 ns
      - 2504 ns
-     - 2519 ns
+     - 2520 ns (second run)
      - 2503 ns
    * - decision_time
      - FIRE to DEC at 1 mV tap overdrive
      - at most 50 ns at slow
      - not run
-     - 19.36 ns
+     - 20.46 ns
      - not run
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - 2.75 mV
+     - 2.78 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - 33.94 nA
+     - 34.54 nA
      - not run
      - not run
    * - function
      - samples where FLAG differs from an ideal monitor
      - 0
      - 0
+     - stopped in both runs (open)
      - 0
-     - 0 (second run)
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - 40.73 mV
-     - 22.03 mV
-     - 57.13 mV
+     - 38.70 mV
+     - 20.37 mV
+     - 42.41 mV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
-     - 100.5 mV
-     - 97.5 mV
      - 99.5 mV
+     - 97.5 mV
+     - 98.5 mV
    * - release (own)
      - rising threshold at the trimmed code
      - 2.97 to 3.03 V
-     - 3.0005 V
-     - 2.9995 V
-     - 3.0005 V
+     - 2.9955 V
+     - 2.9975 V
+     - 2.9935 V
    * - oxide (own)
-     - largest gate-source or gate-drain voltage of any sg13_hv device
+     - largest gate-source or gate-drain voltage of any sg13_hv device, VDDA lost at the end
      - at most 3.0 V
-     - 2.439 V
-     - 1.754 V
-     - 2.915 V
+     - 2.357 V
+     - 1.746 V
+     - 2.765 V
    * - drain (own)
-     - largest drain-source voltage of any sg13_hv device
+     - largest drain-source voltage of any sg13_hv device, VDDA lost at the end
      - at most 3.0 V
-     - 2.439 V
-     - 2.107 V
-     - 2.915 V
+     - 2.392 V
+     - 2.283 V
+     - 2.765 V
    * - rail_first (own)
      - I(VRAIL) after the rail rises with VDDA at 0 V
      - at most 10 nA
-     - 0.0439 nA
-     - 0.0375 nA
-     - 0.339 nA
+     - 0.0535 nA
+     - 0.0463 nA
+     - 0.228 nA
    * - vdda_lost (own)
      - I(VRAIL) after VDDA is lost while EN is high
      - at most 10 nA
-     - 0.0521 nA
-     - 0.0401 nA
-     - 0.340 nA
+     - 0.0596 nA
+     - 0.0457 nA
+     - 0.223 nA
 
-Trip and no_false_trip give no figure at the typical corner, because ngspice stops both decks with "timestep too
-small" in both of their runs (design notes, item 4.9); both rows stand in signoff/pending. The analog current at
-the typical corner divides into 10.10 nA on VDDA and 23.83 nA on VRAIL. The untrimmed threshold at code 8 lies within 0.5 mV of 2.90 V at every corner, so the trim code is 8 for the
-nominal circuit; over the 30 mismatch samples the worst error after trim is 10.7 mV (sample 11). The wake bench's
-earliest correct FIRE after EN, its margin for tap settling, is 1211 ns at the typical corner, 1836 ns at the slow
-and 742 ns at the fast one. The kick bench splits its figure into the common-mode step of TAP and REFI over the
-first 3 ns after FIRE (39.87, 8.00 and 45.14 mV at typical, slow and fast), TAP less REFI where the comparator's
-outputs first part by 0.1 V (-7.73, -15.41 and 16.27 mV) and the peak of TAP after that point (30.06, 6.38 and
-57.13 mV). The step of TAP at FIRE in the decide bench is 29.49 mV at the slow corner. The sequencer's own
-testbench gives 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's flow is not run yet.
+Two runs stopped with "timestep too small" in both attempts, during a comparator decision: trim's mismatch
+sample 25 and the function bench at the slow corner (design notes, item 4.17); both rows stand in
+signoff/pending. The analog current at the typical corner divides into 11.34 nA on VDDA and 23.20 nA on
+VRAIL. The trim code is 8 at every corner. The wake bench's earliest correct FIRE after EN, its margin for tap
+settling, is 1211 ns at the typical corner, 1836 ns at the slow and 742 ns at the fast one. The kick bench
+splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (38.64, 9.90 and
+41.82 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V
+(-14.61, -12.63 and -11.88 mV) and the peak of TAP after that point (25.05, 8.62 and 28.88 mV). The
+sequencer's own testbench gives 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's
+flow is not run yet.
 
-The two plots are from an earlier CI run, of commit f76fc0e, before the changes of this revision: the whole
-monitor through the function bench at the fast corner (monitor_fast.png), and the spread of the untrimmed offset
-over its 30 mismatch samples at the typical corner (offset_typ.png). doc/plots.py draws both.
+The two plots are from an earlier CI run, of commit f76fc0e, before any block was drawn: the whole monitor
+through the function bench at the fast corner (monitor_fast.png), and the spread of the untrimmed offset over
+its 30 mismatch samples at the typical corner (offset_typ.png). doc/plots.py draws both.
 
 .. image:: monitor_fast.png
 .. image:: offset_typ.png
@@ -297,22 +361,21 @@ three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_s
 and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
 below.
 
-- No block is drawn, so no figure is extracted, and the layout checks, the extracted re-simulation and the
-  layout fault are open. layout/rules.py, the project's own check of two of the kit's rules, waits for them.
+- On the drawn core the decision-time row gives no figure at the slow corner: after a sample decided the other
+  way, the comparator sits balanced with 1 mV of tap overdrive and DEC keeps its old value (design notes,
+  item 1.9). The comparator's schematic meets the row (17.45 ns).
+- The drawn trim mux settles the tap to 242.8 uV 2.5 us after EN at the slow corner, against its own 200 uV
+  row (design notes, item 6.2).
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
-- ngspice stalls on some whole-monitor runs at the configuration's tolerances, and trip and no_false_trip have
-  no figure at the typical corner (design notes, item 4.9); the cause is not found.
-- With VDDA at 0 V and the rail up, sg13_hv devices see up to 3.5 V; no bench covers that state yet.
 - Kickback, a stretch row, is far above 1 mV.
-- At two corner crossings (ss and ff at 1.32 V and -40 C) the sample deck loses its operating point (design
-  notes, section 5).
+- CI takes about an hour on 8 cores, twice the 30 minutes aimed at.
 
-Two faults are planted as patches applied to a copy: the hysteresis switch driven from the wrong phase, which
-the hysteresis row must catch, and a one-of-three vote in the sequencer, which the sequencer's testbench must
-catch. Applied by hand to a copy and simulated at the typical corner on the schematic (`signoff sim ... hyst
---corner typ` and `tb/run_seq_tb.sh rtl`), the first gave a hysteresis of -91.5 mV and the
-second 3124 failed checks.
+Three faults are planted as patches, each applied by signoff to a copy of the project in CI: the hysteresis
+switch driven from the wrong phase, which the hysteresis row must catch, a one-of-three vote in the sequencer,
+which the sequencer's testbench must catch, and the comparator's two input wells drawn as one, which LVS must
+catch. In the clean-clone CI run of commit e2cd028 LVS caught the merged wells ("the ports INP and INN are
+shorted").
 
 The measurement code (searches, flag scoring, log parsing, the request and mux-table generators and the
 netlist writer) has its own pytest cases in tests/.

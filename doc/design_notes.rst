@@ -57,20 +57,20 @@ come from its own development decks with an rhigh stand-in for the divider.
    latch holds the matching result (two NOR gates and a three-input NOR in place of the NAND). The 24 mV case
    then gives 14.7 ns at the slow corner with the extracted comparator, and the latch's own row is met.
 
-1.9 No decision at 1 mV in the extracted comparator at the slow corner
-   With the drawn comparator in the whole core, the decide bench at the slow corner finds no correct decision
-   at 1 mV of tap overdrive. After a sample decided 4.5 mV the other way, both outputs rise to about 0.385 V
-   and stay there for more than 300 ns with the tail on, so DEC keeps its old value. At FIRE the tail's step
-   lifts TAP and REFI by about 24 mV, and TAP less REFI swings by about 2.3 mV in the first 20 ns, through
-   zero, before it settles back near -1.3 mV. The same comparator alone, fed through 1 Mohm from ideal sources
-   with the latch's inverters as load, resolves 1.36 mV in under 50 ns. In the whole core, taking out the
-   extracted coupling of each input to its own output (0.66 fF) or of each output to the tail (1.45 fF) let it
-   decide, and neither a wider nor a shorter cross-coupled NMOS did. The extracted coupling adds to the
-   winner's own drain-well feedback into its input (item 1.5), and the margin at the slow corner is gone. The
-   row stands in signoff/pending with the runs behind it: the tail held one delay cell longer, the cut taken
-   from the decision latch (item 1.8), and the replica's wire estimates set to the drawn mux's
-   (`signoff sim signoff/rousemon.toml decide --corner slow`, extracted comparator, schematic of the rest but
-   the drawn mux and hysteresis switch).
+1.9 Balanced outputs at 1 mV with the drawn comparator at the slow corner
+   With the drawn comparator and the latch's schematic in the whole core, the decide bench at the slow corner
+   found no correct decision at 1 mV of tap overdrive. After a sample decided 4.5 mV the other way, both
+   outputs rose to about 0.385 V and stayed there for more than 300 ns with the tail on, so DEC kept its old
+   value. At FIRE the tail's step lifts TAP and REFI by about 24 mV, and TAP less REFI swung by about 2.3 mV
+   in the first 20 ns, through zero, before it settled back near -1.3 mV. The same comparator alone, fed
+   through 1 Mohm from ideal sources with the latch's inverters as load, resolves 1.36 mV in under 50 ns. In
+   the whole core, taking out the extracted coupling of each input to its own output (0.66 fF), or of each
+   output to the tail (1.45 fF, or half of it), let it decide, and neither a wider nor a shorter
+   cross-coupled NMOS did (hand runs of the decide deck, slow corner). With every drawn block extracted, the
+   latch of item 1.8 and the replica's estimates set to the drawn mux, the decide bench gave 20.46 ns in the
+   clean-clone CI run of commit e2cd028 (trip point 2.8999 V). The margin at the slow corner is small: the
+   extracted coupling adds to the winner's own drain-well feedback into its input (item 1.5), and a layout
+   that keeps the tail track further from the drain tracks would restore some of it.
 
 2. Source side
 --------------
@@ -293,31 +293,42 @@ come from its own development decks with an rhigh stand-in for the divider.
    benches passed at the typical corner on their first run (`signoff sim ... --corner typ`, schematic),
    where the trip and ripple decks had stalled in both runs before.
 
+4.17 Second runs and stalls with the drawn core
+   In the clean-clone CI run of commit e2cd028, with the drawn blocks simulated from their extraction, eight
+   command runs needed their second run: trim samples 1, 3, 9, 16 and 30, offset samples 9 and 19, and wake at
+   the slow corner. Two stopped in both runs with "timestep too small": trim sample 25 (transient 16) and
+   the monitor deck at the slow corner, at 512.513 us. Each stop came 4 to 13 ns after a FIRE, during a
+   comparator decision, not at a source edge; ngspice named vrail, trim0 and xh.xt0.net1, the first nodes
+   in matrix order. The runs of item 4.16 had no such stop with the schematic. Both rows stand in
+   signoff/pending.
+
 5. Corner crossings
 -------------------
 
 5.1 Results
    `make crossings` ran each block's shortest bench once at six crossings that the locked corners leave out,
-   on the schematic, with the configuration signoff/crossings/crossings.toml. The table gives the figures;
-   the slow process at 1.32 V and -40 C and the fast process at 1.32 V and -40 C lost their operating point.
+   on the schematic, with the configuration signoff/crossings/crossings.toml. The run was made on the working
+   tree of commit 79a844e, where the comparator's schematic had already lost its wire estimates and the latch
+   still cut the tail from its output inverters (item 1.8 came later). Every bench gave its figure on its
+   first run, and every row was met at every crossing. The table gives the figures.
 
    ================  =====  ====  ====  ======  ========  =======  ======  =======
    Crossing          Proc   VDDA  Temp  Offset  Decision  Hyst.    Oxide   Rail
                                   C     mV      ns        mV       V       lost nA
    ================  =====  ====  ====  ======  ========  =======  ======  =======
-   slow, high VDDA   ss     1.32  -40   failed  failed    failed   2.541   0.045
-   fast, low VDDA    ff     1.08  105   0.120   5.140     99.5     2.926   0.340
-   slow, hot         ss     1.08  105   0.362   8.575     100.5    1.928   0.102
-   fast, cold        ff     1.32  -40   failed  failed    failed   2.719   0.051
-   ff, rhigh wcs     ff     1.32  105   0.362   2.931     99.5     2.916   0.344
-   ss, rhigh bcs     ss     1.08  -40   -0.000  19.355    97.5     1.758   0.030
+   slow, high VDDA   ss     1.32  -40   -3.139  3.110     100.5    2.504   0.048
+   fast, low VDDA    ff     1.08  105   -1.811  4.898     99.5     2.780   0.223
+   slow, hot         ss     1.08  105   -1.449  8.184     100.5    1.867   0.103
+   fast, cold        ff     1.32  -40   -3.621  2.207     100.5    2.629   0.046
+   ff, rhigh wcs     ff     1.32  105   -2.414  2.766     99.5     2.770   0.228
+   ss, rhigh bcs     ss     1.08  -40   -1.811  18.719    99.5     1.750   0.036
    ================  =====  ====  ====  ======  ========  =======  ======  =======
 
 5.2 Operating point lost at -40 C and 1.32 V
-   At both cold crossings with 1.32 V the operating point of the sample deck failed through gmin and source
-   stepping, and the retry with half the step failed the same way. With the level shifter as it was before
-   its loss-of-VDDA sense the same deck converged; with a pull-down on the comparator's idle tail node it
-   still failed. The cause inside the sense is not found, and the crossing stands in signoff/pending.
+   At both cold crossings with 1.32 V the operating point of the sample deck once failed through gmin and
+   source stepping, and the retry with half the step failed the same way. After the 0.1 ns source edges
+   (item 4.16) and the changes of item 2.12, the same deck converges there on its first run (table above).
+   Which of the two cured it was not separated.
 
 6. Layout
 ---------
@@ -331,7 +342,7 @@ come from its own development decks with an rhigh stand-in for the divider.
 6.2 Mux wiring against the tap settling budget
    The drawn trim mux carries about 44 fF of wiring on its 30 inner and tap nets, and every one of them loads
    the string, because at each level one gate of a pair is on. At the slow corner the tap settles to within
-   242.6 uV 2.5 us after EN on the extracted mux, against 200 uV, and 122.4 uV on the schematic without
+   242.8 uV 2.5 us after EN on the extracted mux (clean-clone CI of e2cd028), against 200 uV, and 122.4 uV on the schematic without
    estimates (`signoff run signoff/rm_trimmux.toml`, extracted; `signoff sim ... --schematic`). Meeting it
    needs about 13 fF less, for example a gate pair with shared drain diffusion and shared select poly; that
    redraw is not done and the row stands in signoff/pending. The mux bench's largest step had to come down
@@ -343,4 +354,12 @@ come from its own development decks with an rhigh stand-in for the divider.
    The latch's first run failed pSD.b where its taps and the second PMOS met the kit cells' pSD, M1.a and M1.b
    at the corners of its ring and the Metal2 grid; the mux failed NW.a where a column's n-well met the
    inverters' well. Each was mended in its layout script, and both blocks are clean in the kit's deck.
+
+6.4 Planted fault of a drawn block
+   The planted hysteresis fault changed only the schematic of rm_hyst. Once the block was drawn, the whole
+   monitor's configuration simulated its extraction, so the fault changed nothing and was not caught in the
+   clean-clone CI run of commit e2cd028. The patch now draws the wrong phase in the layout script as well, and
+   the fault's build command redraws the block in the copy; the hysteresis row then reads -92.5, -92.5 and
+   -91.5 mV at typical, slow and fast (`signoff run signoff/rousemon.toml --only faults`, stopped after the
+   fault's own runs, before its verdict).
 

@@ -21,31 +21,33 @@ average.
 
 ## Results
 
-The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail), from the schematic with
-every analog block as transistors and, in the whole-circuit benches, the sequencer as the kit's standard cells.
-No block is drawn yet, so no figure is extracted. Every figure comes from a run at the configuration's
-tolerances, on its first run unless the bench printed attempts = 2. The whole-circuit, stress and start figures
-come from `.ci/run` on a clean clone of commit 73b2b30, stopped after 42 minutes while the function bench
-ran its second run at the fast corner. The sample benches (trim, offset, wake, decide, hyst) and kick changed after
-that commit to power up from zero, and their figures come from `signoff sim signoff/rousemon.toml trim offset wake
-hyst decide kick` on the committed decks, with `signoff sim ... monitor --corner fast` beside it. The slow and
+The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a
+clean clone of commit e2cd028, 8 cores and an empty HOME, which took 50 minutes. The comparator, the latch,
+the trim mux and the hysteresis switch are drawn and simulated from their extraction; the divider, level
+shifter and reference replica are schematics, and the whole-circuit benches hold the sequencer as the kit's
+standard cells. Every figure comes from a run at the configuration's tolerances. That run ended SIGNOFF FAIL
+on three items: one trim mismatch sample and the slow function run stopped with "timestep too small" in both
+of their runs, which signoff/pending now lists, and the planted hysteresis fault, which changed only the
+schematic of a block that is now drawn, was not caught. The fault now changes the layout too; with it, the
+hysteresis row read -92.5 mV at the typical corner in `signoff run signoff/rousemon.toml --only faults`, which
+was stopped after the fault's own runs, before its verdict. The slow and
 fast corners are in section 5 of doc/datasheet.rst.
 
-| Row | Figure | Limit | Typical, schematic | Bench |
+| Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
-| threshold | worst error after trim | at most 30 mV | 1.5 mV | trim |
-| threshold_mc | worst error after trim, 30 samples | at most 30 mV | 10.7 mV | trim |
-| trip | samples to trip | at most 3 | not measured: ngspice stalls (open) | trip |
-| no_false_trip | flag assertions | 0 | not measured: ngspice stalls (open) | ripple |
+| threshold | worst error after trim | at most 30 mV | 4.5 mV | trim |
+| threshold_mc | worst error after trim, 30 samples | at most 30 mV | 9.7 mV in 29 samples, one stopped (open) | trim |
+| trip | samples to trip | at most 3 | 3 | trip |
+| no_false_trip | flag assertions | 0 | 0 | ripple |
 | wake | enable to decision | at most 3000 ns | 2504 ns | wake |
-| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 19.36 ns at the slow corner, its only corner | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.75 mV | offset |
-| current | VDDA and VRAIL average | at most 60 nA | 33.94 nA | power |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 20.46 ns at the slow corner, its only corner | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.78 mV | offset |
+| current | VDDA and VRAIL average | at most 60 nA | 34.54 nA | power |
 | function_typ | samples in error | 0 | 0 | monitor |
-| kickback (stretch) | peak at TAP | at most 1 mV | 40.73 mV | kick |
-| hysteresis (own) | release less fall | 90 to 110 mV | 100.5 mV | hyst |
-| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.439 V | stress |
-| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.052 nA | start |
+| kickback (stretch) | peak at TAP | at most 1 mV | 38.70 mV | kick |
+| hysteresis (own) | release less fall | 90 to 110 mV | 99.5 mV | hyst |
+| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.357 V | stress |
+| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.060 nA | start |
 
 ## Use
 
@@ -54,7 +56,8 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's 
 line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands in
 signoff/pending.
 
-The main job builds the sequencer's transistor netlist from its RTL, and the layouts once blocks are drawn:
+The main job builds the sequencer's transistor netlist from its RTL and the GDS of the four drawn blocks
+(build/layout/):
 
     make
 
@@ -63,11 +66,12 @@ the open items:
 
     make check
 
-The corner crossings that CI leaves out (section 5 of doc/design_notes.rst) run with `make crossings`, and
-layout/rules.py measures the latch-up tie distance and the wide-line spacing of a drawn block's GDS.
+The corner crossings that CI leaves out (section 5 of doc/design_notes.rst) run with `make crossings`.
+`make rules` runs layout/rules.py, which measures the latch-up tie distance and the wide-line spacing of every
+drawn block's GDS (CI runs it), and `make pictures` redraws the layout pictures in doc/.
 
-CI runs `.ci/run`, which installs pytest (and KLayout's Python module where it is missing) and calls
-`make check`.
+CI runs `.ci/run`, which installs pytest (and KLayout's Python module where it is missing), checks that
+ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen and signoff are present, and calls `make check`.
 
 ## Layout of the project
 
@@ -77,7 +81,7 @@ CI runs `.ci/run`, which installs pytest (and KLayout's Python module where it i
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | flow/ | synthesis script and the writer of the sequencer's SPICE netlist |
 | benches/ | ngspice decks, the runner shared by the command benches, the sample searches and the flag scoring |
-| layout/ | the project's own check of two of the kit's rules; one script a drawn block, when drawn |
-| signoff/ | the configuration, the copied limits, the open items, and crossings/ for the crossings outside CI |
+| layout/ | one KLayout script a drawn block, and the project's own check of two of the kit's rules |
+| signoff/ | the whole monitor's configuration, one configuration a drawn block, the copied limits, the open items, and crossings/ for the crossings outside CI |
 | tests/ | pytest cases of the measurement code, test inputs and planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, and the scripts that draw its pictures |
