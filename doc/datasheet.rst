@@ -361,9 +361,13 @@ three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_s
 and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
 below.
 
-- On the drawn core the decision-time row gives no figure at the slow corner: after a sample decided the other
-  way, the comparator sits balanced with 1 mV of tap overdrive and DEC keeps its old value (design notes,
-  item 1.9). The comparator's schematic meets the row (17.45 ns).
+- On the drawn core the decision-time row is met at the slow corner (20.46 ns, extracted, clean-clone CI run
+  of e2cd028), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
+  schematic, the comparator sat balanced at 1 mV of tap overdrive and gave no decision (design notes,
+  item 1.9).
+- Trim's mismatch sample 25 and the function bench at the slow corner stop with "timestep too small" in both
+  runs with the drawn core, and eight other runs needed their second run (same CI run; design notes,
+  item 4.17).
 - The drawn trim mux settles the tap to 242.8 uV 2.5 us after EN at the slow corner, against its own 200 uV
   row (design notes, item 6.2).
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.

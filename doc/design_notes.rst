@@ -7,7 +7,8 @@ rousemon design notes
 
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
-while the design was under way; none is extracted or from the model. The comparator's figures before item 1.7
+while the design was under way, unless the item says that it comes from the extraction of a drawn block
+(items 1.8, 1.9, 4.17 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
 1. Comparator

@@ -149,7 +149,10 @@ of a clean-clone CI run and reran single decks.
      - Every run keeps the configuration's tolerances. One runner module serves every command bench and allows
        one more run of a stalled simulation with half its largest step, nothing else. The searches run all
        their transients in one ngspice session, stepped by alterparam and reset.
-     - tests/test_runner.py; attempts printed by every command bench.
+     - tests/test_runner.py; attempts printed by every command bench. The stalls themselves came from NaN
+       after the corner of a 1 ns source edge, and the benches' 0.1 ns edges removed them in 108 of 108
+       sequencer runs (design notes, item 4.16); with the drawn core two runs still stop during a decision,
+       listed in the open items (clean-clone CI run of e2cd028, design notes, item 4.17).
    * - T4
      - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
      - medium
@@ -162,4 +165,5 @@ of a clean-clone CI run and reran single decks.
      - medium
      - A 10 fF MIM capacitor from each idle diode drain to its cascode source pulls the drain down as the
        source falls: 2.49 V at the crossing.
-     - stress at that crossing, in the crossings configuration run by make crossings.
+     - stress at that crossing, in the crossings configuration run by make crossings: 2.780 V at most there
+       after the second cascode of the GN leg (schematic, design notes, section 5).
