@@ -8,6 +8,8 @@ export TMPDIR := /tmp
 .PHONY: all netlist layout rules pictures test signoff check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WHOLE   := signoff/rousemon.toml
+SMALL   := $(filter-out $(WHOLE),$(CONFIGS))
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/rm_*.py))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -53,10 +55,18 @@ seq-tb-gate: build/seq/rm_seq_gl.v
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# The drawn blocks' small configurations run one after another on two threads,
+# beside the whole monitor's on every core, since theirs take minutes and its
+# take most of the run; their logs print when all are done, and any failure
+# fails the target.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $$(nproc) || status=1; \
-	done; \
+	@mkdir -p build/logs; status=0; \
+	( lane=0; for config in $(SMALL); do \
+	    signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || lane=1; \
+	  done; exit $$lane ) & small=$$!; \
+	signoff run $(WHOLE) -j $$(nproc) || status=1; \
+	wait $$small || status=1; \
+	for config in $(SMALL); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test rules signoff

@@ -33,9 +33,10 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 * ------------------------------------------------------------------------------
 * The common-mode step, the difference at the decision and the peak after it
 * are read by whole.py from kick.txt.
-* The largest step is a parameter, which a second run halves.
+* The steps are parameters, which a second run changes.
 .param tmax = 0.5u
-.tran 10n 104.5u 0 {tmax}
+.param tstep = 10n
+.tran {tstep} 104.5u 0 {tmax}
 .meas tran tap_settled find v(xh.xdut.tap)  at=103.49u
 .meas tran ref_settled find v(xh.xdut.refi) at=103.49u
 .meas tran tap_high    max  v(xh.xdut.tap)  from=103.5u to=104u

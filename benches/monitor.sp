@@ -40,9 +40,10 @@ xreq    clks starts rsts 0                                    bench_requests
 xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
-* The largest step is a parameter, which a second run halves.
+* The steps are parameters, which a second run changes.
 .param tmax = 0.5u
-.tran 100n 2920u 0 {tmax}
+.param tstep = 100n
+.tran {tstep} 2920u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -35,9 +35,10 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * ------------------------------------------------------------------------------
 * samples 2 to 4
 * ------------------------------------------------------------------------------
-* The largest step is a parameter, which a second run halves.
+* The steps are parameters, which a second run changes.
 .param tmax = 0.5u
-.tran 100n 520u 0 {tmax}
+.param tstep = 100n
+.tran {tstep} 520u 0 {tmax}
 .meas tran i_vdda  avg i(vdda) from=205u to=505u
 .meas tran i_vrail avg i(vrail) from=205u to=505u
 .meas tran i_avg_na param='-(i_vdda + i_vrail) * 1e9'

@@ -4,8 +4,9 @@
 """Deck assembly, ngspice runs and their checks, shared by every command bench.
 
 Every run keeps the tolerances of the sign-off configuration. A deck that
-fails may be run once more with half its largest step, never with a looser
-tolerance, and each bench prints how many runs its worst simulation needed.
+fails may be run once more on another time grid, with half its largest step
+and 0.7 times its print step, never with a looser tolerance, and each bench
+prints how many runs its worst simulation needed.
 """
 
 import os
@@ -21,6 +22,13 @@ NGSPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b(?!\s*=)(?!: measure
                            r"Unable to open|^Undefined parameter|could not find a valid modelname|no such command|"
                            r"Transient op failed|operating point could not|ngspice ended")
 RETRYABLE = re.compile(r"Timestep too small|Transient op failed|operating point could not")
+
+# second run
+# A stall sits at one point of one time grid. Halving the largest step alone
+# left the grid of a power-up ramp unchanged, so the print step, which sets the
+# first step after every breakpoint, moves as well.
+SECOND_LARGEST = 0.5
+SECOND_PRINT = 0.7
 
 
 def check_run(output, returncode, name):
@@ -121,12 +129,13 @@ class Session:
     def transient(self, settings, stop, step, measures, temp):
         """One transient after the parameter settings, with the measures read after it.
 
-        A run that stalls or loses its operating point is run once more with
-        half the largest step.
+        A run that stalls or loses its operating point is run once more on the
+        second run's time grid.
         """
         for attempt in (1, 2):
+            largest, printed = (step, 1e-9) if attempt == 1 else (step * SECOND_LARGEST, 1e-9 * SECOND_PRINT)
             lines = [f"alterparam {name} = {value:.9g}" for name, value in settings.items()]
-            lines += ["reset", f"option temp={temp:g}", f"tran 1n {stop:.9g} 0 {step / attempt:.9g}", *measures,
+            lines += ["reset", f"option temp={temp:g}", f"tran {printed:.9g} {stop:.9g} 0 {largest:.9g}", *measures,
                       "destroy all"]
             output = self.command(lines)
             self.transients += 1

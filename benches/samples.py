@@ -34,6 +34,7 @@ TRIM_STEP = 0.0172
 TAP_OVERDRIVE = 1e-3
 UNTRIMMED_WINDOW = 0.032
 TRIMMED_WINDOW = 0.016
+POINT_WINDOW = 0.008    # other supplies and temperatures lie within 4 mV of the trimmed point
 
 
 def delay_measure(name, trigger, target, level, trigger_after, target_after):
@@ -123,7 +124,7 @@ def trim(sim):
     for vdd in (1.08, 1.2, 1.32):
         for temp in (-40.0, 27.0, 105.0):
             if (vdd, temp) not in points:
-                points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=TRIMMED_WINDOW, steps=4)
+                points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=POINT_WINDOW, steps=3)
     (vdd, temp), error = worst_error(points, TARGET)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")

@@ -28,9 +28,10 @@ vfire   fires   0  0
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-* The largest step is a parameter, which a second run halves.
+* The steps are parameters, which a second run changes.
 .param tmax = 50n
-.tran 10n 90u 0 {tmax}
+.param tstep = 10n
+.tran {tstep} 90u 0 {tmax}
 
 * Settled windows
 * Power-up 30 to 40 us, 20 us after the ramp; loss 80 to 90 us, 19 us after

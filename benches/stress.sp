@@ -31,9 +31,10 @@ vfire   fires   0  pwl(0 0 7.5u 0 7.5001u {vdd} 8u {vdd} 8.0001u 0 20.5u 0 20.50
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
-* The largest step is a parameter, which a second run halves.
+* The steps are parameters, which a second run changes.
 .param tmax = 5n
-.tran 5n 35u 0 {tmax}
+.param tstep = 5n
+.tran {tstep} 35u 0 {tmax}
 
 * Switch gate swing
 .meas tran gn_fall trig v(xh.en) val={vdd/2} rise=1 targ v(xh.xdut.gn) val={vrail/2} fall=1 td=5u

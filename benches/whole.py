@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flags  # noqa: E402
 from measure import MeasureError, kick_figures, read_table, read_values  # noqa: E402
-from runner import compose, run_batch  # noqa: E402
+from runner import SECOND_LARGEST, SECOND_PRINT, compose, run_batch  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 WANTED = {"power": ["i_avg_na"], "stress": ["vox_max_v", "vds_max_v"], "start": ["i_up_na", "i_loss_na"],
@@ -22,13 +22,14 @@ KICK_FIRE = 103.5e-6      # second FIRE of kick.sp
 KICK_END = 104e-6
 
 
-def largest_step(deck):
-    """The deck's largest step in seconds, from its line '.param tmax = VALUE'."""
+def deck_step(deck, name="tmax"):
+    """A step of the deck in seconds, from its line '.param NAME = VALUE' (tmax the largest, tstep the print
+    step)."""
     for line in Path(deck).read_text().splitlines():
         words = line.replace("=", " = ").split()
-        if words[:3] == [".param", "tmax", "="] and len(words) == 4:
+        if words[:3] == [".param", name, "="] and len(words) == 4:
             return spice_number(words[3])
-    raise MeasureError(f"{deck} sets no '.param tmax'")
+    raise MeasureError(f"{deck} sets no '.param {name}'")
 
 
 def spice_number(text):
@@ -65,9 +66,10 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         deck = BENCHES / f"{arguments.bench}.sp"
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        step = largest_step(deck)
+        second = [f".param tmax = {deck_step(deck) * SECOND_LARGEST:.6g}",
+                  f".param tstep = {deck_step(deck, 'tstep') * SECOND_PRINT:.6g}"]
         texts = [compose(deck, header, os.environ["SIGNOFF_NETLIST"]),
-                 compose(deck, header, os.environ["SIGNOFF_NETLIST"], [f".param tmax = {step / 2:.6g}"])]
+                 compose(deck, header, os.environ["SIGNOFF_NETLIST"], second)]
         output, attempts = run_batch(texts, folder, arguments.bench)
         print(f"attempts = {attempts}")
         for name, value in figures(arguments.bench, output, folder, float(os.environ["SIGNOFF_VDD"])).items():

@@ -117,39 +117,40 @@ XP3_1  MC1   VSS    REFI  VDDA  sg13_lv_pmos w=0.6u l=0.13u
 
 * Wiring, estimates
 * Each node carries what the drawn mux and the divider's tap wire put on its
-* twin: 0.75 fF of mux and 1 fF of wire on each tap, and the drawn mux's total
-* of 1.87, 2.15 and 2.73 fF on its first, second and third levels and 3.27 fF
-* on TAP (extracted).
-CWT0   RT0    VSS   1.75f
-CWT1   RT1    VSS   1.75f
-CWT2   RT2    VSS   1.75f
-CWT3   RT3    VSS   1.75f
-CWT4   RT4    VSS   1.75f
-CWT5   RT5    VSS   1.75f
-CWT6   RT6    VSS   1.75f
-CWT7   RT7    VSS   1.75f
-CWT8   RT8    VSS   1.75f
-CWT9   RT9    VSS   1.75f
-CWT10  RT10   VSS   1.75f
-CWT11  RT11   VSS   1.75f
-CWT12  RT12   VSS   1.75f
-CWT13  RT13   VSS   1.75f
-CWT14  RT14   VSS   1.75f
-CWT15  RT15   VSS   1.75f
+* twin: 1.12 fF of mux and 1 fF of wire on each tap, and the drawn mux's total
+* of 1.78, 1.80 and 1.94 fF on its first, second and third levels and 1.03 fF
+* on TAP. The mux figures are the node totals of its Magic extraction in
+* `signoff run signoff/rm_trimmux.toml` (build/signoff/rm_trimmux/spec).
+CWT0   RT0    VSS   2.12f
+CWT1   RT1    VSS   2.12f
+CWT2   RT2    VSS   2.12f
+CWT3   RT3    VSS   2.12f
+CWT4   RT4    VSS   2.12f
+CWT5   RT5    VSS   2.12f
+CWT6   RT6    VSS   2.12f
+CWT7   RT7    VSS   2.12f
+CWT8   RT8    VSS   2.12f
+CWT9   RT9    VSS   2.12f
+CWT10  RT10   VSS   2.12f
+CWT11  RT11   VSS   2.12f
+CWT12  RT12   VSS   2.12f
+CWT13  RT13   VSS   2.12f
+CWT14  RT14   VSS   2.12f
+CWT15  RT15   VSS   2.12f
 CWH    RH    VSS   1f
-CWA0   MA0   VSS   1.87f
-CWA1   MA1   VSS   1.87f
-CWA2   MA2   VSS   1.87f
-CWA3   MA3   VSS   1.87f
-CWA4   MA4   VSS   1.87f
-CWA5   MA5   VSS   1.87f
-CWA6   MA6   VSS   1.87f
-CWA7   MA7   VSS   1.87f
-CWB0   MB0   VSS   2.15f
-CWB1   MB1   VSS   2.15f
-CWB2   MB2   VSS   2.15f
-CWB3   MB3   VSS   2.15f
-CWC0   MC0   VSS   2.73f
-CWC1   MC1   VSS   2.73f
-CWR    REFI  VSS   3.27f
+CWA0   MA0   VSS   1.78f
+CWA1   MA1   VSS   1.78f
+CWA2   MA2   VSS   1.78f
+CWA3   MA3   VSS   1.78f
+CWA4   MA4   VSS   1.78f
+CWA5   MA5   VSS   1.78f
+CWA6   MA6   VSS   1.78f
+CWA7   MA7   VSS   1.78f
+CWB0   MB0   VSS   1.80f
+CWB1   MB1   VSS   1.80f
+CWB2   MB2   VSS   1.80f
+CWB3   MB3   VSS   1.80f
+CWC0   MC0   VSS   1.94f
+CWC1   MC1   VSS   1.94f
+CWR    REFI  VSS   1.03f
 .ends rm_refin

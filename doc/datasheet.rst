@@ -140,8 +140,8 @@ The main sizes are given in the table below.
        cascode source; a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when
        VDDA is lost; powers up with GN high
    * - rm_trimmux (drawn)
-     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves;
-       16.45 x 56.98 um
+     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves, the
+       two gates of each pair sharing their output diffusions; 26.60 x 21.63 um
    * - rm_hyst (drawn)
      - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS; 7.42 x 6.65 um
    * - rm_refin
@@ -191,13 +191,13 @@ figures from the clean-clone CI run of commit e2cd028; the wiring figure is the 
      - 16.31 ns
      - 2.41 ns
    * - rm_trimmux
-     - 937 um2
-     - 113.5 fF
+     - 575 um2
+     - 73.5 fF
      - clean, match
      - tap settling 2.5 us after EN, at most 200 uV
-     - 19.8 uV
-     - 242.8 uV (unmet)
-     - 20.8 uV
+     - 16.2 uV
+     - 114.8 uV
+     - 20.7 uV
    * - rm_hyst
      - 49 um2
      - 2.7 fF
@@ -211,7 +211,7 @@ The extraction leaves out the n-well to substrate junction, so each comparator i
 estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The planted fault that draws
 the two input wells as one is caught by LVS. The project's own script, layout/rules.py, measures LU.b and the
 wide-line spacing on every drawn block in CI (`make rules`): the largest distance from N+ to a substrate tie
-is 1.92 um (hysteresis switch), the closest Metal1 beside a wide line is 0.35 um (comparator), and no block
+is 2.13 um (trim mux), the closest Metal1 beside a wide line is 0.35 um (comparator), and no block
 has a wide line on Metal2 or above.
 
 .. image:: layout_rm_comparator.png
@@ -368,8 +368,6 @@ below.
 - Trim's mismatch sample 25 and the function bench at the slow corner stop with "timestep too small" in both
   runs with the drawn core, and eight other runs needed their second run (same CI run; design notes,
   item 4.17).
-- The drawn trim mux settles the tap to 242.8 uV 2.5 us after EN at the slow corner, against its own 200 uV
-  row (design notes, item 6.2).
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
 - Kickback, a stretch row, is far above 1 mV.

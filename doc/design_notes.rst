@@ -298,10 +298,58 @@ come from its own development decks with an rhigh stand-in for the divider.
    In the clean-clone CI run of commit e2cd028, with the drawn blocks simulated from their extraction, eight
    command runs needed their second run: trim samples 1, 3, 9, 16 and 30, offset samples 9 and 19, and wake at
    the slow corner. Two stopped in both runs with "timestep too small": trim sample 25 (transient 16) and
-   the monitor deck at the slow corner, at 512.513 us. Each stop came 4 to 13 ns after a FIRE, during a
+   the monitor deck at the slow corner, at 512.513 us. The monitor's stop came 13 ns after a FIRE, during a
    comparator decision, not at a source edge; ngspice named vrail, trim0 and xh.xt0.net1, the first nodes
    in matrix order. The runs of item 4.16 had no such stop with the schematic. Both rows stand in
-   signoff/pending.
+   signoff/pending. Item 4.18 corrects where sample 25 stopped.
+
+4.18 A second run on another time grid
+   Copies of the trim deck were run by hand at the CI's mismatch seeds, single-threaded, at the
+   configuration's tolerances. Samples 1, 3, 9, 16 and 30 each stopped once, 3 to 13 ns after FIRE (4.503 to
+   4.513 us), and got through their second run. Sample 25 stopped in transient 16 (1.08 V, 27 C, rail
+   2.904 V) at 14.18 ns, during the 20 ns VDDA ramp of the power-up, not after a FIRE as item 4.17 said. No
+   node was NaN there, and ten times the Newton iterations, a tenth of the pivot threshold or KLU did not get
+   it through; a ramp of 19 or 21 ns instead of 20 did. Halving the largest step leaves the grid of a ramp
+   unchanged, since the first step after a breakpoint comes from the print step, so the old second run
+   repeated the stop. The second run of every command bench now halves the largest step and takes 0.7 times
+   the print step (benches/runner.py, and the `tstep` parameter of each whole-circuit deck). With it the
+   three stops that were reproduced at the sample deck (sample 25; sample 1 at -40 C, 1.08 V, rail 2.892 V;
+   sample 9 at 27 C, 1.2 V, rail 2.901 V) got through their second run.
+   Some stops do not move with the grid. A breakpoint every 0.2 ns around FIRE left sample 9's stop at
+   4.50369 us, though the new second run got it through, and the monitor deck at the slow corner stops in
+   both runs whatever the steps: at 512.513 us
+   in the CI run of e2cd028, and with the redrawn trim mux of item 6.2 at 2212.52 us in its first run and
+   512.516 us in its second (`signoff sim signoff/rousemon.toml monitor --corner slow`, extracted, 12 min
+   26 s). A copy of that deck stopped at 515 us still stops at 512.516 us with output kept from 512.3 us.
+   Its last accepted steps grew from 0.36 to 1.44 ns while the drawn latch's OPB fell from 1.00 to 0.67 V,
+   16 ns after FIRE, and the next step was cut to 3e-19 s without Newton converging.
+   Where the stops come from was found on two trim decks that stop on their own in about 5 s: the typical
+   corner's transient at 1.08 V, 27 C and rail 2.892 V (4.50522 us), and sample 4's at 1.32 V, 105 C and
+   rail 2.8942 V (4.50295 us), both from `signoff sim signoff/rousemon.toml trim --corner typ`. Run under gdb
+   with floating-point invalid operations trapped (a two-line preload that calls feenableexcept), each stops
+   on a square root of a negative number inside the kit's PSP103 evaluation (psp103.osdi), for a device whose
+   own bias does not move during the decision: the select inverter NMOS x35 of the trim mux in the first,
+   and the latch's NMOS x51 in the second. The same deck at a sample that does not stop raises no invalid
+   operation. So one Newton iterate during the decision carries node voltages far outside the circuit's,
+   the model returns NaN there, and every later iterate starts from the NaN, whatever the step, as in item
+   4.16. Why that iterate runs away is not shown; a likely reason is a near-singular Jacobian while the
+   latch regenerates, when the step is close to the regeneration time constant (the last steps were 0.6 to
+   0.9 ns). A comb of breakpoints every 50 or 200 ps for 40 ns after FIRE got both decks through, but made
+   each transient 5 to 15 times longer (16 to 54 s instead of 3.4 s of analysis), so it is not used: the
+   second run on another grid is the cure in use, and function at the slow corner stays in
+   signoff/pending. In the same signoff sim run, 5 of the 31 trim runs needed their second run, all 3 to 8 ns
+   after FIRE, and every one got through it; all 30 samples met threshold_mc, worst 13.9 mV (sample 12,
+   extracted comparator, latch, trim mux and hysteresis switch). The runs started first searched the other
+   supplies and temperatures with the 16 mV window, the later ones with the 8 mV window of item 4.19.
+
+4.19 Steps of the trim search
+   A trim sample made 41 transients: five to find the untrimmed threshold in a 32 mV window, four for the
+   trimmed one in 16 mV, and four in 16 mV at each of the eight other pairs of supply and temperature. In the
+   signoff sim run of item 4.18 the other pairs lay within 4 mV of the trimmed point at 1.2 V and 27 C in
+   every sample read (the typical corner and samples 1 to 5), so those searches now take three steps in an
+   8 mV window, which keeps their 1 mV resolution and makes a sample 33 transients; a point outside the
+   window still moves it by its width, at two more transients and three steps a move
+   (tests/test_samples.py).
 
 5. Corner crossings
 -------------------
@@ -341,15 +389,20 @@ come from its own development decks with an rhigh stand-in for the divider.
    their input, which LVS drops and which carry no current (`signoff run signoff/rm_comparator.toml`).
 
 6.2 Mux wiring against the tap settling budget
-   The drawn trim mux carries about 44 fF of wiring on its 30 inner and tap nets, and every one of them loads
-   the string, because at each level one gate of a pair is on. At the slow corner the tap settles to within
-   242.8 uV 2.5 us after EN on the extracted mux (clean-clone CI of e2cd028), against 200 uV, and 122.4 uV on the schematic without
-   estimates (`signoff run signoff/rm_trimmux.toml`, extracted; `signoff sim ... --schematic`). Meeting it
-   needs about 13 fF less, for example a gate pair with shared drain diffusion and shared select poly; that
-   redraw is not done and the row stands in signoff/pending. The mux bench's largest step had to come down
-   too: with 20 ns steps the slow figure moved between 171 and 242 uV between two layouts that differ only in
-   where some wire capacitance goes, and with 2 ns or 5 ns steps both gave 245 uV. The bench now forces a step
-   corner every 4 ns from EN to the reading.
+   The first drawn trim mux carried about 44 fF of wiring on its 30 inner and tap nets, and every one of them
+   loads the string, because at each level one gate of a pair is on. At the slow corner the tap settled to
+   within 242.8 uV 2.5 us after EN on that extraction (clean-clone CI of e2cd028), against 200 uV, and to
+   122.4 uV on the schematic without estimates. The bench's largest step had to come down too: with 20 ns
+   steps the slow figure moved between 171 and 242 uV between two layouts that differ only in where some wire
+   capacitance goes, and with 2 ns or 5 ns steps both gave 245 uV. The bench now forces a step corner every
+   4 ns from EN to the reading.
+   The mux is now drawn again. The two gates of a pair are one cell: their PMOS share the output diffusion
+   and so do their NMOS, which halves the junction on every inner node; the devices are turned so that each
+   input strap runs straight across both stacks, and the node wires run on Metal3 along no supply line. Its
+   extraction holds 73.5 fF in all, against 113.5 fF before, on 575 um2 instead of 937 um2, and the tap
+   settles to 16.2 / 114.8 / 20.7 uV at typ / slow / fast (`signoff run signoff/rm_trimmux.toml` on the
+   working tree of d82ed0c with the new layout, extracted), so the row is met. The reference replica in
+   rm_refin carries the new node totals of that extraction as its wiring estimates.
 
 6.3 Implant and well rules of the latch and mux
    The latch's first run failed pSD.b where its taps and the second PMOS met the kit cells' pSD, M1.a and M1.b

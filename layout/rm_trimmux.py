@@ -47,8 +47,9 @@ def pin(layer, name, x1, y1, x2, y2):
 
 
 def device(name, params, x, y):
+    """One PCell turned a quarter, so that its channel runs up the column."""
     cell = layout.create_cell(name, "SG13_dev", params)
-    instance = top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    instance = top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R90, um(x), um(y))))
     instance.flatten()
 
 
@@ -58,6 +59,13 @@ def via1(x, y):
 
 def via2(x, y):
     box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def stack(x, y):
+    """Metal1 to Metal3 at a node strap, with a Metal2 pad of just the least area."""
+    via1(x, y)
+    box(METAL2, x - 0.30, y - 0.12, x + 0.30, y + 0.12)
+    via2(x, y)
 
 
 def contacts(x1, y1, x2, y2):
@@ -92,76 +100,74 @@ def ntap(x1, y1, x2, y2):
 # ------------------------------------------------------------------------------
 # floorplan
 # ------------------------------------------------------------------------------
-# Levels are columns, TRIM0 at the left. Every gate sits exactly midway between
-# its two inputs, so the two branches of each node are mirror images and every
-# tap sees the same metal, length and vias on its way to TAP.
-PITCH_X = 3.5
-COLUMN_X = [3.0 + PITCH_X * level for level in range(LEVELS)]
+# Levels are columns, TRIM0 at the left. Each pair of gates is one cell, and a
+# pair sits exactly midway between its two inputs, so the two branches of every
+# node are mirror images and every tap sees the same metal on its way to TAP.
+PITCH_X = 6.2
+COLUMN_X = [3.2 + PITCH_X * level for level in range(LEVELS)]   # PMOS left edge
+PAIR_PITCH = 1.8
 ROW_Y = 1.0                                         # inverter row origin
-PAIR_GAP = 3.5                                      # PMOS sides facing
-PAIR_PITCH = 6.4                                    # plus 2.9 with NMOS sides facing
-FIRST_Y = ROW_Y + 5.7
+FIRST_Y = ROW_Y + 5.4
 
-centres = [[FIRST_Y + (index // 2) * PAIR_PITCH + (index % 2) * PAIR_GAP for index in range(16)]]
+GAP = 0.62                                          # PMOS to NMOS, n-well rules
+STRAPS = (0.15, 0.66, 1.17)                         # even input, output, odd input
+GATES = (0.405, 0.915)                              # even gate, odd gate
+CHANNEL = 4.0                                       # node wires between columns
+TRIM_LEFT, SB_LEFT = -1.45, -0.95                   # select lines, over inverter A and Y
+SB_RIGHT, TRIM_RIGHT = 2.47, 2.97
+TIE_X = 3.35                                        # substrate tie of the column
+
+origins = [[FIRST_Y + index * PAIR_PITCH for index in range(8)]]
 for level in range(1, LEVELS):
-    below = centres[-1]
-    centres.append([(below[2 * index] + below[2 * index + 1]) / 2 for index in range(len(below) // 2)])
+    below = origins[-1]
+    origins.append([(below[2 * index] + below[2 * index + 1]) / 2 for index in range(len(below) // 2)])
 
-RING_TOP = centres[0][15] + 1.65
-RING_RIGHT = COLUMN_X[-1] + 2.35
-CHANNEL = 1.6                                       # node wire, over the column's n-well tie
-TRIM_X = -1.30                                      # select lines, over inverter A and Y
-SB_X = -0.80
+RING_TOP = origins[0][-1] + 2.3
+RING_RIGHT = COLUMN_X[-1] + 4.2
+
+
+def gap_x(level):
+    return COLUMN_X[level] + 0.6 + GAP / 2
+
 
 # ------------------------------------------------------------------------------
-# transmission gates
+# transmission gate pairs
 # ------------------------------------------------------------------------------
-# Each gate has its NMOS and PMOS at the same x, input strap on the left and
-# output strap on the right, joined by Metal2 at the gate's centre line. Odd
-# gates are flipped, so that the PMOS of a pair face each other in one well.
-def gate(level, index):
+# The two PMOS of a pair share the output diffusion, and so do the two NMOS,
+# which halves the junction on every inner node. The PMOS stack is at the left
+# and the NMOS stack at the right, so that each input strap runs straight
+# across, and each device takes its gate contact on its own outer side.
+def pair(level, index):
     x0 = COLUMN_X[level]
-    yc = centres[level][index]
-    side = -1 if index % 2 else 1
+    y0 = origins[level][index]
+    xn = x0 + 0.6 + GAP
+    xr = xn + 0.3
 
-    def y(offset):
-        return yc + side * offset
+    for shift in (0.0, 0.51):
+        device("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}, x0 + 0.6, y0 + shift)   # twice the NMOS, carries 0.7 V
+        device("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}, xr, y0 + shift)         # schematic size
 
-    nmos_y = yc - 0.70 if side > 0 else yc + 0.40
-    pmos_y = yc + 0.40 if side > 0 else yc - 1.00
-    device("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}, x0, nmos_y)   # schematic size
-    device("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}, x0, pmos_y)   # twice the NMOS, carries 0.7 V
+    # straps across both stacks
+    for offset in STRAPS:
+        box(METAL1, x0, y0 + offset - 0.105, xr, y0 + offset + 0.105)
+        stack(gap_x(level), y0 + offset)
 
-    # source and drain straps
-    for strap in (0.15, 0.66):
-        box(METAL1, x0 + strap - 0.105, y(-0.55), x0 + strap + 0.105, y(0.70))
-        via1(x0 + strap, yc)
-    box(METAL2, x0 + 0.005, yc - 0.1, x0 + 0.295, yc + 0.1)
-    box(METAL2, x0 + 0.515, yc - 0.1, x0 + 0.805, yc + 0.1)
-
-    # gate contacts, NMOS away from the PMOS and PMOS away from the NMOS
-    odd = index % 2 == 1
-    for edge, away, line in ((-0.70, -1, TRIM_X if odd else SB_X), (1.00, 1, SB_X if odd else TRIM_X)):
-        box(POLY, x0 + 0.255, y(edge + away * 0.11), x0 + 0.555, y(edge + away * 0.41))
-        box(CONT, x0 + 0.325, y(edge + away * 0.18), x0 + 0.485, y(edge + away * 0.34))
-        box(METAL1, x0 + 0.275, y(edge + away * 0.18), x0 + 0.535, y(edge + away * 0.65))
-        stub = y(edge + away * 0.505)
-        via1(x0 + 0.405, stub)
-        box(METAL2, x0 + line - 0.145, stub - 0.1, x0 + 0.55, stub + 0.1)
-        via2(x0 + line, stub)
-
-    # well of the PMOS joined to the column's tie
-    box(NWELL, x0 - 0.31, y(0.09), x0 + 2.05, y(1.31))
+    # gate contacts, PMOS to the left lines and NMOS to the right lines
+    for offset, left, right in ((GATES[0], TRIM_LEFT, SB_RIGHT), (GATES[1], SB_LEFT, TRIM_RIGHT)):
+        y = y0 + offset
+        box(POLY, x0 - 0.41, y - 0.15, x0 - 0.11, y + 0.15)
+        box(CONT, x0 - 0.34, y - 0.08, x0 - 0.18, y + 0.08)
+        box(METAL1, x0 + left - 0.145, y - 0.13, x0 - 0.18, y + 0.13)
+        via1(x0 + left, y)
+        box(POLY, xr + 0.11, y - 0.15, xr + 0.41, y + 0.15)
+        box(CONT, xr + 0.18, y - 0.08, xr + 0.34, y + 0.08)
+        box(METAL1, xr + 0.18, y - 0.13, x0 + right + 0.145, y + 0.13)
+        via1(x0 + right, y)
 
 
 for level in range(LEVELS):
-    for index in range(len(centres[level])):
-        gate(level, index)
-
-    # pair wells merged across the facing PMOS
-    x0 = COLUMN_X[level]
-    for pair in range(0, len(centres[level]), 2):
-        box(NWELL, x0 - 0.31, centres[level][pair] + 0.09, x0 + 2.05, centres[level][pair + 1] - 0.09)
+    for index in range(len(origins[level])):
+        pair(level, index)
 
 # The PCells bring pin shapes of their own, which would read as unlabelled ports.
 for layer in (layout.layer(8, 2), layout.layer(5, 2), layout.layer(63, 0)):
@@ -170,24 +176,26 @@ for layer in (layout.layer(8, 2), layout.layer(5, 2), layout.layer(63, 0)):
 # ------------------------------------------------------------------------------
 # taps, nodes and TAP
 # ------------------------------------------------------------------------------
-for index, yc in enumerate(centres[0]):
-    box(METAL2, 0.0, yc - 0.1, COLUMN_X[0] + 0.295, yc + 0.1)
-    pin(METAL2, f"T{index}", 0.0, yc - 0.1, 0.4, yc + 0.1)
+# Node wires run on Metal3, the highest metal here, and lie along no supply
+# line, because every femtofarad on them loads the divider string.
+for index, y0 in enumerate(origins[0]):
+    for offset, tap in ((STRAPS[0], 2 * index), (STRAPS[2], 2 * index + 1)):
+        y = y0 + offset
+        box(METAL3, 0.0, y - 0.1, gap_x(0) + 0.145, y + 0.1)
+        pin(METAL3, f"T{tap}", 0.0, y - 0.1, 0.4, y + 0.1)
 
 for level in range(LEVELS):
-    x0 = COLUMN_X[level]
-    wire = x0 + CHANNEL
-    for pair in range(0, len(centres[level]), 2):
-        low, high = centres[level][pair], centres[level][pair + 1]
-        box(METAL2, wire - 0.1, low - 0.1, wire + 0.1, high + 0.1)
-        for yc in (low, high):
-            box(METAL2, x0 + 0.515, yc - 0.1, wire + 0.1, yc + 0.1)
-        middle = (low + high) / 2
-        if level + 1 < LEVELS:
-            box(METAL2, wire - 0.1, middle - 0.1, COLUMN_X[level + 1] + 0.295, middle + 0.1)
-        else:
-            box(METAL2, wire - 0.1, middle - 0.1, RING_RIGHT + 0.6, middle + 0.1)
-            pin(METAL2, "TAP", RING_RIGHT + 0.2, middle - 0.1, RING_RIGHT + 0.6, middle + 0.1)
+    wire = COLUMN_X[level] + CHANNEL
+    for index, y0 in enumerate(origins[level]):
+        y = y0 + STRAPS[1]
+        if level + 1 == LEVELS:
+            box(METAL3, gap_x(level) - 0.145, y - 0.1, RING_RIGHT + 0.6, y + 0.1)
+            pin(METAL3, "TAP", RING_RIGHT + 0.2, y - 0.1, RING_RIGHT + 0.6, y + 0.1)
+            continue
+        parent = origins[level + 1][index // 2] + STRAPS[2 if index % 2 else 0]
+        box(METAL3, gap_x(level) - 0.145, y - 0.1, wire + 0.1, y + 0.1)
+        box(METAL3, wire - 0.1, min(y, parent) - 0.1, wire + 0.1, max(y, parent) + 0.1)
+        box(METAL3, wire - 0.1, parent - 0.1, gap_x(level + 1) + 0.145, parent + 0.1)
 
 # ------------------------------------------------------------------------------
 # select inverters and lines
@@ -197,42 +205,54 @@ library.read(STDCELL_GDS)
 inverter = layout.create_cell("sg13g2_inv_1")
 inverter.copy_tree(library.cell("sg13g2_inv_1"))
 
+JUMPER_Y = ROW_Y + 4.85
+
 for level in range(LEVELS):
     x0 = COLUMN_X[level]
-    origin = x0 - 1.77
+    origin = x0 + TRIM_LEFT - 0.47
     top.insert(pya.CellInstArray(inverter.cell_index(), pya.Trans(um(origin), um(ROW_Y))))
+    highest = max(origins[level]) + GATES[1] + 0.145
 
-    trim = x0 + TRIM_X
-    sb = x0 + SB_X
-    for x, y, pad in ((trim, ROW_Y + 1.685, 0.25), (sb, ROW_Y + 2.40, 0.25)):
-        via1(x, y)
-        box(METAL2, x - 0.145, y - pad, x + 0.145, y + pad)
-        via2(x, y)
+    # left lines from the inverter, right lines from the jumpers
+    via1(x0 + TRIM_LEFT, ROW_Y + 1.685)
+    via1(x0 + SB_LEFT, ROW_Y + 2.40)
+    box(METAL2, x0 + TRIM_LEFT - 0.1, 0.0, x0 + TRIM_LEFT + 0.1, highest)
+    box(METAL2, x0 + SB_LEFT - 0.1, ROW_Y + 2.255, x0 + SB_LEFT + 0.1, highest)
+    box(METAL2, x0 + SB_RIGHT - 0.1, JUMPER_Y - 0.145, x0 + SB_RIGHT + 0.1, highest)
+    box(METAL2, x0 + TRIM_RIGHT - 0.1, JUMPER_Y - 0.145, x0 + TRIM_RIGHT + 0.1, highest)
+    pin(METAL2, f"TRIM{level}", x0 + TRIM_LEFT - 0.1, 0.0, x0 + TRIM_LEFT + 0.1, 0.4)
 
-    highest = max(centres[level]) + 1.505 + 0.145
-    box(METAL3, trim - 0.1, 0.0, trim + 0.1, highest)
-    box(METAL3, sb - 0.1, ROW_Y + 2.15, sb + 0.1, highest)
-    pin(METAL3, f"TRIM{level}", trim - 0.1, 0.0, trim + 0.1, 0.4)
+    # SB joins inside the TRIM lines on Metal2, TRIM joins over them on Metal3
+    box(METAL2, x0 + SB_LEFT - 0.1, JUMPER_Y - 0.1, x0 + SB_RIGHT + 0.1, JUMPER_Y + 0.1)
+    box(METAL3, x0 + TRIM_LEFT - 0.145, JUMPER_Y - 0.1, x0 + TRIM_RIGHT + 0.145, JUMPER_Y + 0.1)
+    via2(x0 + TRIM_LEFT, JUMPER_Y)
+    via2(x0 + TRIM_RIGHT, JUMPER_Y)
 
 # ------------------------------------------------------------------------------
 # supplies and guards
 # ------------------------------------------------------------------------------
 # VDDA rail over the inverters' own rails
 rail_low, rail_high = ROW_Y + 3.56, ROW_Y + 4.00
-box(METAL1, COLUMN_X[0] - 1.77, rail_low, COLUMN_X[-1] + 1.71, rail_high)
-pin(METAL1, "VDDA", COLUMN_X[0] - 1.6, rail_low, COLUMN_X[0] - 1.2, rail_high)
+box(METAL1, COLUMN_X[0] + TRIM_LEFT - 0.47, rail_low, COLUMN_X[-1] + 0.5, rail_high)
+pin(METAL1, "VDDA", COLUMN_X[0] - 1.8, rail_low, COLUMN_X[0] - 1.4, rail_high)
 
-for x0 in COLUMN_X:
-    # n-well tie beside each column, which also holds every PMOS well of it
-    ntap(x0 + 1.45, ROW_Y + 4.30, x0 + 1.75, RING_TOP - 0.6)
-    box(NWELL, x0 + 1.15, ROW_Y + 3.40, x0 + 2.05, RING_TOP - 0.3)
-    box(METAL1, x0 + 1.49, rail_low, x0 + 1.71, RING_TOP - 0.6)
+for level, x0 in enumerate(COLUMN_X):
+    # PMOS well, joined to the inverter's well over its own tie
+    highest = max(origins[level]) + 1.63
+    box(NWELL, x0 - 0.31, ROW_Y + 3.5, x0 + 0.91, highest)
+    box(NWELL, x0 + TRIM_LEFT - 0.71, ROW_Y + 3.5, x0 + 0.91, ROW_Y + 5.0)
+    ntap(x0 - 0.1, ROW_Y + 4.3, x0 + 0.5, ROW_Y + 4.6)
+    box(METAL1, x0 - 0.1, ROW_Y + 4.3, x0 + 0.5, ROW_Y + 4.6)
+    box(METAL1, x0 + 0.1, rail_low, x0 + 0.3, ROW_Y + 4.3)
 
-    # substrate tie along each column, within 1 um of every NMOS
-    ptap(x0 - 0.95, ROW_Y + 4.45, x0 - 0.65, RING_TOP - 0.25, metal=False)
-    box(ACTIV, x0 - 0.95, RING_TOP - 0.3, x0 - 0.65, RING_TOP + 0.1)
-    box(PSD, x0 - 0.98, RING_TOP - 0.3, x0 - 0.62, RING_TOP + 0.1)
-    box(METAL1, x0 - 0.90, ROW_Y + 4.45, x0 - 0.70, RING_TOP)
+    # substrate tie beside the NMOS stack, up to the ring
+    ptap(x0 + TIE_X, ROW_Y + 4.3, x0 + TIE_X + 0.3, RING_TOP - 0.25)
+    box(ACTIV, x0 + TIE_X, RING_TOP - 0.3, x0 + TIE_X + 0.3, RING_TOP + 0.1)
+    box(PSD, x0 + TIE_X - 0.03, RING_TOP - 0.3, x0 + TIE_X + 0.33, RING_TOP + 0.1)
+    box(METAL1, x0 + TIE_X, RING_TOP - 0.3, x0 + TIE_X + 0.3, RING_TOP + 0.1)
+
+    # one implant over the whole PMOS stack, to avoid pSD notches between pairs
+    box(PSD, x0 - 0.3, min(origins[level]) - 0.18, x0 + 0.9, max(origins[level]) + 1.5)
 
 # Substrate ring around the block, to keep injected charge out of the taps.
 ptap(0.4, 0.1, RING_RIGHT + 0.3, 0.4)

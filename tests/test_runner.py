@@ -107,11 +107,11 @@ class FakeSession(runner.Session):
         return self.outputs.pop(0)
 
 
-def test_a_stall_is_run_once_more_with_half_the_step():
+def test_a_stall_is_run_once_more_on_another_grid():
     fake = FakeSession(["doAnalyses: TRAN:  Timestep too small\n", "v1 = 0.5\n"])
     output = fake.transient({"rail": 2.9}, 4e-6, 50e-9, [], 27)
     assert "v1" in output and fake.attempts == 2 and fake.retries == 1
-    assert "tran 1n 4e-06 0 5e-08" in fake.sent[0] and "tran 1n 4e-06 0 2.5e-08" in fake.sent[1]
+    assert "tran 1e-09 4e-06 0 5e-08" in fake.sent[0] and "tran 7e-10 4e-06 0 2.5e-08" in fake.sent[1]
     assert "option temp=27" in fake.sent[1] and "alterparam rail = 2.9" in fake.sent[1]
     assert "reltol" not in " ".join(fake.sent[0] + fake.sent[1])
 

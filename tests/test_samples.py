@@ -93,3 +93,43 @@ def test_undecided_sample_fails():
             return "step_dec0 = 0.6\n"
     with pytest.raises(MeasureError):
         samples.Simulator(Undecided(2.9), 1.2, 27).decisions([2.9])
+
+
+class PointSession(FakeSession):
+    """Trips below a rail that moves with supply and temperature, and at each code by its trim step."""
+
+    def __init__(self, threshold, shifts):
+        super().__init__(threshold)
+        self.shifts = shifts
+
+    def transient(self, settings, stop, step, measures, temp):
+        self.steps.append((settings, stop, temp))
+        code = sum(settings[f"trim{bit}"] << bit for bit in range(4))
+        rail = settings["rail"]
+        level = self.threshold + (code - 8) * samples.TRIM_STEP + self.shifts.get((settings["vdd"], temp), 0.0)
+        return f"step_dec0 = {1.2 if rail < level else 0.0}\n"
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def test_trim_finds_each_point_to_a_millivolt(capsys):
+    fake = PointSession(2.8852, {(1.08, -40.0): -0.0031, (1.32, 105.0): 0.0027})
+    samples.trim(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["code"] == 9
+    trimmed = 2.8852 + samples.TRIM_STEP
+    assert printed["thr_1v20_27c"] == pytest.approx(trimmed, abs=0.0006)
+    assert printed["thr_1v08_m40c"] == pytest.approx(trimmed - 0.0031, abs=0.0006)
+    assert printed["thr_1v32_105c"] == pytest.approx(trimmed + 0.0027, abs=0.0006)
+    assert printed["worst_vdd"] == 1.32 and printed["worst_temp"] == 105
+    assert len(fake.steps) == 5 + 4 + 8 * 3
+
+
+def test_trim_follows_a_point_outside_its_window(capsys):
+    fake = PointSession(2.9003, {(1.08, 105.0): 0.0090})
+    samples.trim(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["thr_1v08_105c"] == pytest.approx(2.9093, abs=0.0006)
+    assert printed["thr_err_mv"] == pytest.approx(9.3, abs=0.6)

@@ -61,8 +61,9 @@ The main job builds the sequencer's transistor netlist from its RTL and the GDS 
 
     make
 
-The tests run the project's pytest cases and then `signoff run` on every configuration in signoff/, and print
-the open items:
+The tests run the project's pytest cases and then `signoff run` on every configuration in signoff/, the drawn
+blocks' own configurations one after another on two threads beside the whole monitor's, and print their logs
+and the open items:
 
     make check
 
