@@ -27,6 +27,8 @@ vfire   fires   0  pwl(0 0 3.5u 0 3.5001u {vdd} 4u {vdd} 4.0001u 0 103.5u 0
 +                      103.5001u {vdd} 104u {vdd} 104.0001u 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
+xstep1  0  step_limit start=3.5u                        $ one through each decision
+xstep2  0  step_limit start=103.5u
 
 * ------------------------------------------------------------------------------
 * excursions

@@ -54,6 +54,9 @@ vfire   fires   0  pwl(0 0
 vhys    hyss    0  {hys * vdd}
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
+xstep1  0  step_limit start={first + tfire}               $ one through each decision
+xstep2  0  step_limit start={second + tfire}
+
 * ------------------------------------------------------------------------------
 * decisions
 * ------------------------------------------------------------------------------

@@ -30,6 +30,8 @@ vfire   fires   0  pwl(0 0 7.5u 0 7.5001u {vdd} 8u {vdd} 8.0001u 0 20.5u 0 20.50
 +                      21u {vdd} 21.0001u 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
+xstep1  0  step_limit start=7.5u                        $ one through each decision
+xstep2  0  step_limit start=20.5u
 
 * The steps are parameters, which a second run changes.
 .param tmax = 5n

@@ -315,9 +315,10 @@ come from its own development decks with an rhigh stand-in for the divider.
    the print step (benches/runner.py, and the `tstep` parameter of each whole-circuit deck). With it the
    three stops that were reproduced at the sample deck (sample 25; sample 1 at -40 C, 1.08 V, rail 2.892 V;
    sample 9 at 27 C, 1.2 V, rail 2.901 V) got through their second run.
-   Some stops do not move with the grid. A breakpoint every 0.2 ns around FIRE left sample 9's stop at
-   4.50369 us, though the new second run got it through, and the monitor deck at the slow corner stops in
-   both runs whatever the steps: at 512.513 us
+   Some stops did not move with the grid. Sample 9's stayed at 4.50369 us with a comb of breakpoints every
+   0.2 ns around FIRE, though the new second run got it through (how that comb was written was not kept;
+   item 4.20 shows a form of comb that sets no corners after its first period), and the monitor deck at the
+   slow corner stops in both runs: at 512.513 us
    in the CI run of e2cd028, and with the redrawn trim mux of item 6.2 at 2212.52 us in its first run and
    512.516 us in its second (`signoff sim signoff/rousemon.toml monitor --corner slow`, extracted, 12 min
    26 s). A copy of that deck stopped at 515 us still stops at 512.516 us with output kept from 512.3 us.
@@ -334,10 +335,8 @@ come from its own development decks with an rhigh stand-in for the divider.
    the model returns NaN there, and every later iterate starts from the NaN, whatever the step, as in item
    4.16. Why that iterate runs away is not shown; a likely reason is a near-singular Jacobian while the
    latch regenerates, when the step is close to the regeneration time constant (the last steps were 0.6 to
-   0.9 ns). A comb of breakpoints every 50 or 200 ps for 40 ns after FIRE got both decks through, but made
-   each transient 5 to 15 times longer (16 to 54 s instead of 3.4 s of analysis), so it is not used: the
-   second run on another grid is the cure in use, and function at the slow corner stays in
-   signoff/pending. In the same signoff sim run, 5 of the 31 trim runs needed their second run, all 3 to 8 ns
+   0.9 ns, while the comparator's outputs reached the cross-coupled NMOS threshold). Item 4.20 limits the
+   step there. In the same signoff sim run, 5 of the 31 trim runs needed their second run, all 3 to 8 ns
    after FIRE, and every one got through it; all 30 samples met threshold_mc, worst 13.9 mV (sample 12,
    extracted comparator, latch, trim mux and hysteresis switch). The runs started first searched the other
    supplies and temperatures with the 16 mV window, the later ones with the 8 mV window of item 4.19.
@@ -350,6 +349,27 @@ come from its own development decks with an rhigh stand-in for the divider.
    8 mV window, which keeps their 1 mV resolution and makes a sample 33 transients; a point outside the
    window still moves it by its width, at two more transients and three steps a move
    (tests/test_samples.py).
+
+4.20 Step limit through each decision
+   A source in harness.spice, step_limit, drives only its own resistor: a pulse with a corner every 0.3 ns
+   for 32 ns from the time it is given. ngspice lands a step on each corner and starts again from a tenth of
+   the spacing, so the steps stay below about 0.3 ns while the comparator decides. One starts at each FIRE
+   of the sample deck, the kick and stress decks, and the 30 samples of the request waveforms
+   (benches/requests.py). On the two decks of item 4.18 that stop on their own, a comb every 0.1, 0.2 or
+   0.3 ns got both through; on a deck that does not stop, the analysis took 2.75 s bare, 3.63 s with 0.3 ns
+   and 4.07 s with 0.2 ns (typical corner, sample 11, 1.08 V, -40 C). Over the whole trim bench at the
+   typical corner (`signoff sim signoff/rousemon.toml trim --corner typ`, 31 runs, extracted core), 5 of 31
+   runs needed their second run without the step limit (about 1150 transients) and 0 of 31 with it (about
+   1050), which at the rate seen before would happen by chance about once in a hundred; that run took
+   10 min 1 s on 8 cores, threshold 7.5 mV at typ and threshold_mc 11.9 mV worst (sample 12). The monitor
+   deck at the slow corner, which had stopped in both runs (item 4.18), then gave 0 errors in 30 samples on
+   its first run (`signoff sim signoff/rousemon.toml monitor --corner slow`, extracted core, 14 min 7 s on
+   one core beside other runs). A 230 us copy of that deck took 93 s with the 30 step limits and 82 s
+   without. Two forms
+   failed: a pulse with a 1 ps width put two corners 1 ps apart in each period and made each transient 5
+   to 15 times longer, and a pulse with zero width set corners in its first period only (seen in the steps
+   of a run), so the width now equals the rise and fall. A damped 115 MHz sine across 1 nF, which bounds
+   the step through its truncation error instead, held steps near 0.2 to 0.5 ns and cost as much.
 
 5. Corner crossings
 -------------------

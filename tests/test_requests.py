@@ -28,3 +28,10 @@ def test_five_clock_rises_a_sample_one_start_each():
     start_rises = [float(start[index].rstrip("u")) for index in range(2, len(start), 2)
                    if start[index + 1] == "{vdd}" and start[index - 1] == "0"]
     assert start_rises[:2] == [9.5001, 109.5001] and len(start_rises) == 30
+
+
+def test_one_step_limit_from_each_fire():
+    # FIRE rises on the third clock fall, 2.5 us after a sample's first clock rise.
+    starts = [float(value) for value in re.findall(r"step_limit start=([0-9.]+)u", generated())]
+    assert starts[:2] == [12.5, 112.5] and len(starts) == 30
+    assert all(abs(later - earlier - 100.0) < 1e-9 for earlier, later in zip(starts, starts[1:]))
