@@ -147,12 +147,15 @@ of a clean-clone CI run and reran single decks.
        trip at reltol 1e-3, and the function figures came from runs with abstol 100 pA and reltol 3e-4.
      - high
      - Every run keeps the configuration's tolerances. One runner module serves every command bench and allows
-       one more run of a stalled simulation with half its largest step, nothing else. The searches run all
-       their transients in one ngspice session, stepped by alterparam and reset.
+       one more run of a stalled simulation on another time grid (half the largest step, 0.7 times the print
+       step), nothing else. The searches run all their transients in one ngspice session, stepped by
+       alterparam and reset.
      - tests/test_runner.py; attempts printed by every command bench. The stalls themselves came from NaN
        after the corner of a 1 ns source edge, and the benches' 0.1 ns edges removed them in 108 of 108
-       sequencer runs (design notes, item 4.16); with the drawn core two runs still stop during a decision,
-       listed in the open items (clean-clone CI run of e2cd028, design notes, item 4.17).
+       sequencer runs (design notes, item 4.16). With the drawn core, runs stopped during decisions, where
+       the kit's PSP103 returned NaN at a runaway Newton iterate (item 4.18); a step limit from every FIRE
+       took the trim bench from 5 of 31 runs with a second run to none, and gave the slow monitor deck its
+       figure on its first run (item 4.20).
    * - T4
      - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
      - medium
