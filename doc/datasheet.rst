@@ -161,7 +161,7 @@ The comparator, the latch, the trim mux and the hysteresis switch are drawn, eac
 layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
 configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
 and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
-figures from the clean-clone CI run of commit e2cd028; the wiring figure is the extraction's total.
+figures from the clean-clone CI run of commit 0d30379; the wiring figure is the extraction's total.
 
 .. list-table::
    :header-rows: 1
@@ -179,17 +179,17 @@ figures from the clean-clone CI run of commit e2cd028; the wiring figure is the 
      - 38.0 fF
      - clean, match
      - FIRE to DEC at 24 mV, at most 50 ns
-     - 3.39 ns
-     - 14.41 ns
-     - 2.17 ns
+     - 3.42 ns
+     - 14.71 ns
+     - 2.19 ns
    * - rm_latch
      - 183 um2
      - 36.5 fF
      - clean, match
      - FIRE to the tail cut, at most 50 ns
-     - 3.72 ns
-     - 16.31 ns
-     - 2.41 ns
+     - 3.76 ns
+     - 16.46 ns
+     - 2.43 ns
    * - rm_trimmux
      - 575 um2
      - 73.5 fF
@@ -222,8 +222,9 @@ has a wide line on Metal2 or above.
 5. Characteristics
 ------------------
 
-The figures below come from `.ci/run` on a clean clone of commit e2cd028, each at the configuration's
-tolerances and on its first run unless marked. The comparator, the latch, the trim mux and the hysteresis
+The figures below come from `.ci/run` on a clean clone of commit 0d30379 (8 cores, empty HOME, 2402 s), each
+at the configuration's tolerances and on its first run: all 89 command runs of the whole monitor's
+configuration got through on their first run. The comparator, the latch, the trim mux and the hysteresis
 switch are simulated from their extraction, the divider, level shifter and reference replica from their
 schematics, and the sequencer in the whole-monitor benches as kit cells. Typical is tt, 1.2 V, 27 C and a
 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives
@@ -241,13 +242,13 @@ and a 3.6 V rail.
    * - threshold
      - worst error from 2.90 V after trim, 9 supply and temperature points
      - at most 30 mV
-     - 4.5 mV
-     - 3.5 mV
+     - 7.5 mV
      - 6.5 mV
+     - 9.5 mV
    * - threshold_mc
      - the same, worst of 30 mismatch samples
      - at most 30 mV
-     - 9.7 mV in 29 samples; sample 25 stopped (open)
+     - 11.9 mV (sample 12)
      - not run
      - not run
    * - trip
@@ -265,62 +266,62 @@ and a 3.6 V rail.
    * - wake
      - EN to the DEC edge, 10 mV beyond threshold
      - at most 3000 ns
-     - 2504 ns
-     - 2520 ns (second run)
+     - 2505 ns
+     - 2521 ns
      - 2503 ns
    * - decision_time
      - FIRE to DEC at 1 mV tap overdrive
      - at most 50 ns at slow
      - not run
-     - 20.46 ns
+     - 21.97 ns
      - not run
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - 2.78 mV
+     - 2.80 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - 34.54 nA
+     - 34.50 nA
      - not run
      - not run
    * - function
      - samples where FLAG differs from an ideal monitor
      - 0
      - 0
-     - stopped in both runs (open)
+     - 0
      - 0
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - 38.70 mV
-     - 20.37 mV
-     - 42.41 mV
+     - 41.19 mV
+     - 22.84 mV
+     - 44.94 mV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
      - 99.5 mV
-     - 97.5 mV
-     - 98.5 mV
+     - 99.5 mV
+     - 100.5 mV
    * - release (own)
      - rising threshold at the trimmed code
      - 2.97 to 3.03 V
-     - 2.9955 V
-     - 2.9975 V
-     - 2.9935 V
+     - 2.9925 V
+     - 2.9945 V
+     - 3.0087 V
    * - oxide (own)
      - largest gate-source or gate-drain voltage of any sg13_hv device, VDDA lost at the end
      - at most 3.0 V
      - 2.357 V
-     - 1.746 V
+     - 1.745 V
      - 2.765 V
    * - drain (own)
      - largest drain-source voltage of any sg13_hv device, VDDA lost at the end
      - at most 3.0 V
      - 2.392 V
-     - 2.283 V
+     - 2.292 V
      - 2.765 V
    * - rail_first (own)
      - I(VRAIL) after the rail rises with VDDA at 0 V
@@ -331,20 +332,19 @@ and a 3.6 V rail.
    * - vdda_lost (own)
      - I(VRAIL) after VDDA is lost while EN is high
      - at most 10 nA
-     - 0.0596 nA
+     - 0.0597 nA
      - 0.0457 nA
      - 0.223 nA
 
-Two runs stopped with "timestep too small" in both attempts, during a comparator decision: trim's mismatch
-sample 25 and the function bench at the slow corner (design notes, item 4.17); both rows stand in
-signoff/pending. The analog current at the typical corner divides into 11.34 nA on VDDA and 23.20 nA on
-VRAIL. The trim code is 8 at every corner. The wake bench's earliest correct FIRE after EN, its margin for tap
-settling, is 1211 ns at the typical corner, 1836 ns at the slow and 742 ns at the fast one. The kick bench
-splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (38.64, 9.90 and
-41.82 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V
-(-14.61, -12.63 and -11.88 mV) and the peak of TAP after that point (25.05, 8.62 and 28.88 mV). The
-sequencer's own testbench gives 0 failures and 0 unknown outputs (Icarus, RTL); its timing through the kit's
-flow is not run yet.
+The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16 nA on VRAIL. The trim code is
+8 at every corner in the trim bench; the hysteresis bench, which searches the untrimmed threshold on its own,
+chose 9 at the fast corner, where the untrimmed threshold lies within 1 mV of the boundary between two codes.
+The wake bench's earliest correct FIRE after EN, its margin for tap settling, is 1133 ns at the typical corner,
+1680 ns at the slow and 664 ns at the fast one. The kick bench splits its figure into the common-mode step of
+TAP and REFI over the first 3 ns after FIRE (40.65, 10.42 and 44.95 mV at typical, slow and fast), TAP less
+REFI where the comparator's outputs first part by 0.1 V (-6.65, -4.37 and -3.66 mV) and the peak of TAP after
+that point (32.29, 16.49 and 36.76 mV). The sequencer's own testbench gives 0 failures and 0 unknown outputs
+(Icarus, RTL); its timing through the kit's flow is not run yet.
 
 The two plots are from an earlier CI run, of commit f76fc0e, before any block was drawn: the whole monitor
 through the function bench at the fast corner (monitor_fast.png), and the spread of the untrimmed offset over
@@ -361,23 +361,24 @@ three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_s
 and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
 below.
 
-- On the drawn core the decision-time row is met at the slow corner (20.46 ns, extracted, clean-clone CI run
-  of e2cd028), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
+- On the drawn core the decision-time row is met at the slow corner (21.97 ns, extracted, clean-clone CI run
+  of 0d30379), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
   schematic, the comparator sat balanced at 1 mV of tap overdrive and gave no decision (design notes,
   item 1.9).
-- Trim's mismatch sample 25 and the function bench at the slow corner stop with "timestep too small" in both
-  runs with the drawn core, and eight other runs needed their second run (same CI run; design notes,
-  item 4.17).
+- Runs stopped with "timestep too small" during comparator decisions, where the kit's PSP103 returned NaN at
+  a runaway Newton iterate (design notes, item 4.18). A step limit from every FIRE (item 4.20) removed them:
+  in the same CI run every one of the 89 command runs got through on its first run.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
 - Kickback, a stretch row, is far above 1 mV.
-- CI takes about an hour on 8 cores, twice the 30 minutes aimed at.
+- CI took 40 minutes (2402 s) on 8 cores, against the 30 minutes aimed at (design notes, item 4.21).
 
 Three faults are planted as patches, each applied by signoff to a copy of the project in CI: the hysteresis
 switch driven from the wrong phase, which the hysteresis row must catch, a one-of-three vote in the sequencer,
 which the sequencer's testbench must catch, and the comparator's two input wells drawn as one, which LVS must
-catch. In the clean-clone CI run of commit e2cd028 LVS caught the merged wells ("the ports INP and INN are
-shorted").
+catch. In the clean-clone CI run of commit 0d30379 all three were caught: the hysteresis row read -93.5, -93.5
+and -92.5 mV at typical, slow and fast, the testbench counted 3124 failed checks, and LVS reported "the ports
+INP and INN are shorted".
 
 The measurement code (searches, flag scoring, log parsing, the request and mux-table generators and the
 netlist writer) has its own pytest cases in tests/.

@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
+(items 1.8, 1.9, 4.17 to 4.21 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
 1. Comparator
@@ -370,6 +370,42 @@ come from its own development decks with an rhigh stand-in for the divider.
    to 15 times longer, and a pulse with zero width set corners in its first period only (seen in the steps
    of a run), so the width now equals the rise and fall. A damped 115 MHz sine across 1 nF, which bounds
    the step through its truncation error instead, held steps near 0.2 to 0.5 ns and cost as much.
+
+4.21 Bench times
+   `.ci/run` on a clean clone of commit 0d30379 (8 cores, empty HOME) took 2402 s and ended SIGNOFF OPEN for
+   the whole monitor and SIGNOFF PASS for the four drawn blocks. Every one of its 89 command runs got through
+   on its first run. The table gives each bench's runs, when signoff started the first and ended the last
+   (seconds from the start of the whole monitor's spec check), its longest run and the sum of its runs, read
+   from the times of each run folder's command files; the runs share 8 cores, so a run under full load takes
+   longer than alone.
+
+   ========  ====  =====  =====  =======  =====
+   Bench     Runs  Start  End    Longest  Sum
+   ========  ====  =====  =====  =======  =====
+   trim      33    0      705    211      4949
+   trip      3     578    1008   426      1016
+   ripple    3     600    1297   679      1621
+   wake      3     653    981    180      508
+   decide    1     874    930    56       56
+   offset    30    875    1142   55       927
+   power     1     1099   1217   118      118
+   kick      3     1099   1127   20       53
+   monitor   3     1110   1921   806      1913
+   seq_tb    1     1126   1126   0        0
+   hyst      3     1127   1192   65       171
+   stress    3     1182   1218   26       78
+   start     3     1208   1224   7        21
+   ========  ====  =====  =====  =======  =====
+
+   The spec check took 1923 s and the planted faults 464 s after it, most of it the wrong-phase hysteresis
+   fault at the slow corner: with the switch on during the falling search, its release search starts about
+   190 mV from the crossing and moves its 32 mV window one width at a time, 77 transients in 7.6 minutes.
+   The four drawn blocks' configurations ran beside the spec check and were done in about 3 minutes. signoff started the benches
+   in the order of the specification's rows, whatever their order in the configuration, so the monitor
+   bench, whose slow run takes 806 s, started last, at 1110 s, when every other run had been handed out; the
+   sum of all runs is 11431 s, or 1429 s on 8 cores. So the 30 minutes aimed at were not reached: the
+   faults' search and the work handed out before the monitor bench are where the time goes, and neither was
+   changed after this run.
 
 5. Corner crossings
 -------------------
