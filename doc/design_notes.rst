@@ -356,7 +356,7 @@ come from its own development decks with an rhigh stand-in for the divider.
    the spacing, so the steps stay below about 0.3 ns while the comparator decides. One starts at each FIRE
    of the sample deck, the kick and stress decks, and the 30 samples of the request waveforms
    (benches/requests.py). On the two decks of item 4.18 that stop on their own, a comb every 0.1, 0.2 or
-   0.3 ns got both through; on a deck that does not stop, the analysis took 2.75 s bare, 3.63 s with 0.3 ns
+   0.3 ns written as one PWL got both through, and so did step_limit itself; on a deck that does not stop, the analysis took 2.75 s bare, 3.63 s with 0.3 ns
    and 4.07 s with 0.2 ns (typical corner, sample 11, 1.08 V, -40 C). Over the whole trim bench at the
    typical corner (`signoff sim signoff/rousemon.toml trim --corner typ`, 31 runs, extracted core), 5 of 31
    runs needed their second run without the step limit (about 1150 transients) and 0 of 31 with it (about
