@@ -94,6 +94,29 @@ def find_threshold(trips, low, high, steps, widenings=4):
     raise MeasureError(f"no crossing between {low:.4f} and {high:.4f} V after {widenings} moves")
 
 
+def halve_threshold(trips, low, high, resolution):
+    """Rail voltage at which the monitor starts to trip, by halving the whole range.
+
+    trips(rail) is True when a sample at that rail flags it as low. The range is
+    halved until the bracket is at most `resolution` wide, so the search takes
+    the same steps wherever the crossing lies. Where there is no crossing in the
+    range, the result lies within `resolution` of the range's edge that every
+    step pointed to. Returns (threshold, evaluations).
+    """
+    if not high > low or not resolution > 0:
+        raise MeasureError("the search range must be ordered and the resolution positive")
+    bottom, top = low, high
+    evaluations = 0
+    while top - bottom > resolution:
+        middle = 0.5 * (bottom + top)
+        evaluations += 1
+        if trips(middle):
+            bottom = middle
+        else:
+            top = middle
+    return 0.5 * (bottom + top), evaluations
+
+
 def worst_error(points, target):
     """(point, error) of the point whose value lies furthest from target."""
     if not points:

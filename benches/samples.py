@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, find_threshold, logic_level, read_values, worst_error  # noqa: E402
+from measure import MeasureError, find_threshold, halve_threshold, logic_level, read_values, worst_error  # noqa: E402
 from runner import ROOT, Session, compose  # noqa: E402
 
 DECK = ROOT / "benches" / "sample.sp"
@@ -32,9 +32,13 @@ VREF = 0.7
 TARGET = 2.90
 TRIM_STEP = 0.0172
 TAP_OVERDRIVE = 1e-3
-UNTRIMMED_WINDOW = 0.032
-TRIMMED_WINDOW = 0.016
-POINT_WINDOW = 0.008    # other supplies and temperatures lie within 4 mV of the trimmed point
+UNTRIMMED_WINDOW = 0.064   # about three sigma of the untrimmed threshold over mismatch
+TRIMMED_WINDOW = 0.008     # trim law predicts the trimmed point within 3 mV
+POINT_WINDOW = 0.008       # supply and temperature corners lie within 4 mV of the trimmed point
+SUPPLIES = (1.08, 1.32)
+TEMPERATURES = (-40.0, 105.0)
+RAIL_RANGE = (2.7, 3.6)
+RESOLUTION = 0.001
 
 
 def delay_measure(name, trigger, target, level, trigger_after, target_after):
@@ -102,7 +106,7 @@ class Simulator:
             return None, None, decision, step
         return values["step_from_en"], values["step_from_fire"], decision, step
 
-    def threshold(self, code=8, vdd=None, temp=None, centre=TARGET, window=UNTRIMMED_WINDOW, steps=5, hys=False,
+    def threshold(self, code=8, vdd=None, temp=None, centre=TARGET, window=UNTRIMMED_WINDOW, steps=6, hys=False,
                   widenings=4):
         trips = self.trips(code, vdd, temp, hys)
         return find_threshold(trips, centre - window / 2, centre + window / 2, steps, widenings)[0]
@@ -119,12 +123,14 @@ def trim(sim):
     untrimmed = sim.threshold(8, 1.2, 27)
     code = trim_code(untrimmed)
     predicted = untrimmed + (code - 8) * TRIM_STEP
-    trimmed = sim.threshold(code, 1.2, 27, centre=predicted, window=TRIMMED_WINDOW, steps=4)
+    trimmed = sim.threshold(code, 1.2, 27, centre=predicted, window=TRIMMED_WINDOW, steps=3)
     points = {(1.2, 27.0): trimmed}
-    for vdd in (1.08, 1.2, 1.32):
-        for temp in (-40.0, 27.0, 105.0):
-            if (vdd, temp) not in points:
-                points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=POINT_WINDOW, steps=3)
+
+    # Only the four corners of supply and temperature are searched. With the
+    # edge midpoints searched too, the worst point was never one of them.
+    for vdd in SUPPLIES:
+        for temp in TEMPERATURES:
+            points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=POINT_WINDOW, steps=3)
     (vdd, temp), error = worst_error(points, TARGET)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")
@@ -137,12 +143,13 @@ def trim(sim):
 
 
 def hyst(sim):
-    untrimmed = sim.threshold(8)
+    # The untrimmed and release thresholds are found by halving the whole rail range, so that a switch of the
+    # wrong phase, which moves both by about 0.1 V, still gives a figure (a negative hysteresis) in as few steps
+    # as a working one.
+    untrimmed, _ = halve_threshold(sim.trips(8), *RAIL_RANGE, RESOLUTION)
     code = trim_code(untrimmed)
-    falling = sim.threshold(code, centre=untrimmed + (code - 8) * TRIM_STEP, window=TRIMMED_WINDOW, steps=4)
-    # The release is searched over 0.1 V +- 0.29 V around the falling threshold, so that a switch of the wrong
-    # phase still gives a figure (a negative hysteresis) rather than a failed search.
-    rising = sim.threshold(code, centre=falling + 0.1, hys=True, widenings=9)
+    falling = sim.threshold(code, centre=untrimmed + (code - 8) * TRIM_STEP, window=TRIMMED_WINDOW, steps=3)
+    rising, _ = halve_threshold(sim.trips(code, hys=True), *RAIL_RANGE, RESOLUTION)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")
     print(f"falling_v = {falling:.5f}")
@@ -151,13 +158,13 @@ def hyst(sim):
 
 
 def offset(sim):
-    rail = sim.threshold(8, steps=6)
+    rail = sim.threshold(8, steps=7)
     print(f"trip_v = {rail:.5f}")
     print(f"vos_mv = {1000 * (TAP_RATIO * rail - VREF):.3f}")
 
 
 def decide(sim):
-    rail = sim.threshold(8, steps=7)
+    rail = sim.threshold(8, steps=8)
     overdrive = TAP_OVERDRIVE / TAP_RATIO
     times, steps = {}, {}
     for side, sign in (("below", -1), ("above", 1)):

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import (MeasureError, find_threshold, flag_assertions, ideal_flags, logic_level,  # noqa: E402
-                     monitor_errors, read_values, samples_to_trip, worst_error)
+from measure import (MeasureError, find_threshold, flag_assertions, halve_threshold, ideal_flags,  # noqa: E402
+                     logic_level, monitor_errors, read_values, samples_to_trip, worst_error)
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +65,28 @@ def test_swapped_decision_fails():
 def test_window_must_be_ordered():
     with pytest.raises(MeasureError):
         find_threshold(lambda rail: rail < 2.9, 2.916, 2.884, 5)
+
+
+def test_halving_finds_a_crossing_anywhere_in_the_range():
+    for threshold in (2.7013, 2.9982, 3.5987):
+        trips, calls = counted(threshold)
+        found, evaluations = halve_threshold(trips, 2.7, 3.6, 0.001)
+        assert found == pytest.approx(threshold, abs=0.0005)
+        assert evaluations == len(calls) == 10
+
+
+def test_halving_without_a_crossing_reports_the_edge():
+    found, _ = halve_threshold(lambda rail: True, 2.7, 3.6, 0.001)
+    assert found == pytest.approx(3.6, abs=0.001)
+    found, _ = halve_threshold(lambda rail: False, 2.7, 3.6, 0.001)
+    assert found == pytest.approx(2.7, abs=0.001)
+
+
+def test_halving_range_must_be_ordered():
+    with pytest.raises(MeasureError):
+        halve_threshold(lambda rail: rail < 2.9, 3.6, 2.7, 0.001)
+    with pytest.raises(MeasureError):
+        halve_threshold(lambda rail: rail < 2.9, 2.7, 3.6, 0.0)
 
 
 def test_worst_error_either_order():

@@ -124,7 +124,9 @@ def test_trim_finds_each_point_to_a_millivolt(capsys):
     assert printed["thr_1v08_m40c"] == pytest.approx(trimmed - 0.0031, abs=0.0006)
     assert printed["thr_1v32_105c"] == pytest.approx(trimmed + 0.0027, abs=0.0006)
     assert printed["worst_vdd"] == 1.32 and printed["worst_temp"] == 105
-    assert len(fake.steps) == 5 + 4 + 8 * 3
+    assert len(fake.steps) == 6 + 3 + 4 * 3
+    assert {(settings["vdd"], temp) for settings, _, temp in fake.steps} == {
+        (1.2, 27), (1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105)}
 
 
 def test_trim_follows_a_point_outside_its_window(capsys):
@@ -133,3 +135,35 @@ def test_trim_follows_a_point_outside_its_window(capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["thr_1v08_105c"] == pytest.approx(2.9093, abs=0.0006)
     assert printed["thr_err_mv"] == pytest.approx(9.3, abs=0.6)
+
+
+class HystSession(FakeSession):
+    """Trips below a rail that each code moves by its trim step, and that the switch moves by a fixed step."""
+
+    def __init__(self, threshold, switched):
+        super().__init__(threshold)
+        self.switched = switched
+
+    def transient(self, settings, stop, step, measures, temp):
+        self.steps.append((settings, stop, temp))
+        code = sum(settings[f"trim{bit}"] << bit for bit in range(4))
+        level = self.threshold + (code - 8) * samples.TRIM_STEP + (self.switched if settings["hys"] else 0.0)
+        return f"step_dec0 = {1.2 if settings['rail'] < level else 0.0}\n"
+
+
+def test_hysteresis_of_a_known_switch(capsys):
+    fake = HystSession(2.9127, 0.0987)
+    samples.hyst(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["code"] == 7
+    assert printed["falling_v"] == pytest.approx(2.9127 - samples.TRIM_STEP, abs=0.0006)
+    assert printed["hyst_mv"] == pytest.approx(98.7, abs=1.0)
+    assert len(fake.steps) == 10 + 3 + 10
+
+
+def test_hysteresis_of_the_wrong_sign_takes_as_few_steps(capsys):
+    fake = HystSession(2.8866, -0.1912)
+    samples.hyst(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["hyst_mv"] == pytest.approx(-191.2, abs=1.0)
+    assert len(fake.steps) == 10 + 3 + 10
