@@ -35,6 +35,7 @@ TAP_OVERDRIVE = 1e-3
 UNTRIMMED_WINDOW = 0.064   # about three sigma of the untrimmed threshold over mismatch
 TRIMMED_WINDOW = 0.008     # trim law predicts the trimmed point within 3 mV
 POINT_WINDOW = 0.008       # supply and temperature corners lie within 4 mV of the trimmed point
+FIRE_STEPS = 5             # earliest correct FIRE to 78 ns
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40.0, 105.0)
 RAIL_RANGE = (2.7, 3.6)
@@ -194,7 +195,7 @@ def wake(sim):
                 return True
         return False
 
-    earliest, _ = find_threshold(wrong, 0.0, FIRE_DELAY, 5, widenings=0)
+    earliest, _ = find_threshold(wrong, 0.0, FIRE_DELAY, FIRE_STEPS, widenings=0)
     print(f"trip_v = {rail:.5f}")
     for side, value in times.items():
         print(f"t_decide_{side}_ns = {1e9 * value:.3f}" if value != float("inf") else f"t_decide_{side}_ns = 1e9")

@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 to 4.21 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
+(items 1.8, 1.9, 4.17 to 4.23 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
 1. Comparator
@@ -348,7 +348,7 @@ come from its own development decks with an rhigh stand-in for the divider.
    every sample read (the typical corner and samples 1 to 5), so those searches now take three steps in an
    8 mV window, which keeps their 1 mV resolution and makes a sample 33 transients; a point outside the
    window still moves it by its width, at two more transients and three steps a move
-   (tests/test_samples.py).
+   (tests/test_samples.py). Item 4.22 takes a sample down to 21 transients.
 
 4.20 Step limit through each decision
    A source in harness.spice, step_limit, drives only its own resistor: a pulse with a corner every 0.3 ns
@@ -406,6 +406,64 @@ come from its own development decks with an rhigh stand-in for the divider.
    sum of all runs is 11431 s, or 1429 s on 8 cores. So the 30 minutes aimed at were not reached: the
    faults' search and the work handed out before the monitor bench are where the time goes, and neither was
    changed after this run.
+
+4.22 CI over 30 minutes
+   With the lock's rows reordered so that the whole-circuit benches start first, the sum of the runs still
+   set the time, not their order: the work filled the cores to the end, and the wrong-phase hysteresis
+   fault's search ran alone after it. Three searches were cut, at the configuration's tolerances and with
+   the same resolution.
+
+   - The trim bench searched nine pairs of supply and temperature after the trim. In
+     `signoff sim signoff/rousemon.toml trim --corner typ` on commit 26e5d48 (extracted core, 31 runs), the
+     eight other pairs lay within 3.5 mV of the trimmed point in every run, and the worst error of every run
+     came from one of the four corners of supply and temperature (1.08 and 1.32 V, -40 and 105 C), never
+     from the trim point alone or from an edge midpoint. The bench now searches the trim point and those four
+     corners only. Its untrimmed window is 64 mV with six steps, since 7 of those 31 runs had to move the
+     32 mV window (their untrimmed thresholds spread from 2.8665 to 2.9295 V), and the trimmed point is
+     searched with three steps in 8 mV, since the trim law put it within 2.5 mV of its prediction in all 31.
+     A sample takes 21 transients instead of 33 to 40, and in the CI run below each of those 31 runs gave
+     the same worst error as before (threshold 7.5 mV at typ, threshold_mc 11.9 mV worst, sample 12). The offset and decide searches use
+     the same 64 mV window with one more step each, which keeps their 0.5 and 0.25 mV resolution.
+   - The hysteresis bench halves the rail's whole range, 2.7 to 3.6 V, to 0.9 mV for its untrimmed and its
+     release thresholds, so it takes 23 transients whatever the switch does (tests/test_samples.py). The
+     wrong-phase fault took 77 transients at the slow corner in its release search alone before, and 28 to
+     30 in all now, since its trimmed window moves once.
+
+   `.ci/run` on a clean clone of commit 2d993d9 (8 cores, empty HOME) took 1749 s, against 2402 s for
+   0d30379, and ended SIGNOFF OPEN for the whole monitor, with only the items of signoff/pending failing,
+   and SIGNOFF PASS for the four drawn blocks. All 89 command runs got through on their first run. The spec
+   check took 1565 s and the planted faults 166 s (the wrong-phase fault's runs 139, 159 and 117 s at typ,
+   slow and fast). The table gives each bench as item 4.21 does.
+
+   ========  ====  =====  =====  =======  =====
+   Bench     Runs  Start  End    Longest  Sum
+   ========  ====  =====  =====  =======  =====
+   trip      3     2      604    602      1481
+   monitor   3     2      1180   1178     2765
+   ripple    3     2      1052   969      2293
+   trim      33    455    1278   121      3270
+   wake      3     1187   1422   227      622
+   decide    1     1209   1280   70       70
+   offset    30    1236   1454   70       1043
+   power     1     1429   1565   136      136
+   kick      3     1441   1467   20       56
+   hyst      3     1448   1559   111      300
+   stress    3     1454   1491   29       83
+   start     3     1467   1490   8        22
+   seq_tb    1     0      0      0        0
+   ========  ====  =====  =====  =======  =====
+
+   The sum of all runs is 12142 s. The whole-circuit benches are now 54% of it, because the nine of them
+   run side by side at the start and each takes about 1.5 times as long as in the old order (monitor 776,
+   1178 and 811 s at typ, slow and fast), and the trim bench 27%. The margin to 30 minutes is small.
+
+4.23 A larger step through the ripple
+   The ripple deck keeps a 50 ns largest step for its whole 1520 us, where the other whole-circuit decks
+   take 0.5 us between samples. A copy of the typical corner's deck with a 100 ns step ran in 488 s
+   instead of 624 s alone (36065 accepted points against 50820), with the same flags, but TAP less REFI
+   1 ns before each FIRE moved by +0.30 mV (35.29 mV at the 3.02 V trough), which is 1.25 mV at the rail.
+   The 50 ns step was kept. Raising the whole monitor deck's largest step from 0.5 us to 1 or 2 us saved
+   only 5 to 7% of its points over its first four samples, and was not taken either.
 
 5. Corner crossings
 -------------------

@@ -113,9 +113,10 @@ of a clean-clone CI run and reran single decks.
    * - S2
      - No row measured the release voltage, so an Rh of 17 kohm (release at 2.93 V) passed every row.
      - medium
-     - The hyst bench bisects the rail with HYS low and high on the whole analog core at every corner.
-     - hysteresis and release rows of the project, and the planted fault of the switch driven from the wrong
-       phase.
+     - The hyst bench halves the rail's whole range, 2.7 to 3.6 V, with HYS low and high on the whole analog
+       core at every corner, so a switch of either phase gives a figure in the same steps.
+     - hysteresis and release rows of the project, the planted fault of the switch driven from the wrong
+       phase, and tests/test_samples.py, cases of a known switch of each sign.
    * - S3
      - A series PMOS with its gate on VSS in the level shifter's pull-down leg sees the whole 3.6 V rail across
        its own oxide while idle.

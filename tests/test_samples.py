@@ -96,18 +96,20 @@ def test_undecided_sample_fails():
 
 
 class PointSession(FakeSession):
-    """Trips below a rail that moves with supply and temperature, and at each code by its trim step."""
+    """Trips below a rail that moves with supply and temperature, at each code by its trim step, and by a
+    fixed step while the hysteresis switch is on."""
 
-    def __init__(self, threshold, shifts):
+    def __init__(self, threshold, shifts, switched=0.0):
         super().__init__(threshold)
         self.shifts = shifts
+        self.switched = switched
 
     def transient(self, settings, stop, step, measures, temp):
         self.steps.append((settings, stop, temp))
         code = sum(settings[f"trim{bit}"] << bit for bit in range(4))
-        rail = settings["rail"]
         level = self.threshold + (code - 8) * samples.TRIM_STEP + self.shifts.get((settings["vdd"], temp), 0.0)
-        return f"step_dec0 = {1.2 if rail < level else 0.0}\n"
+        level += self.switched if settings["hys"] else 0.0
+        return f"step_dec0 = {1.2 if settings['rail'] < level else 0.0}\n"
 
 
 def figures(text):
@@ -137,22 +139,8 @@ def test_trim_follows_a_point_outside_its_window(capsys):
     assert printed["thr_err_mv"] == pytest.approx(9.3, abs=0.6)
 
 
-class HystSession(FakeSession):
-    """Trips below a rail that each code moves by its trim step, and that the switch moves by a fixed step."""
-
-    def __init__(self, threshold, switched):
-        super().__init__(threshold)
-        self.switched = switched
-
-    def transient(self, settings, stop, step, measures, temp):
-        self.steps.append((settings, stop, temp))
-        code = sum(settings[f"trim{bit}"] << bit for bit in range(4))
-        level = self.threshold + (code - 8) * samples.TRIM_STEP + (self.switched if settings["hys"] else 0.0)
-        return f"step_dec0 = {1.2 if settings['rail'] < level else 0.0}\n"
-
-
 def test_hysteresis_of_a_known_switch(capsys):
-    fake = HystSession(2.9127, 0.0987)
+    fake = PointSession(2.9127, {}, switched=0.0987)
     samples.hyst(samples.Simulator(fake, 1.2, 27))
     printed = figures(capsys.readouterr().out)
     assert printed["code"] == 7
@@ -162,8 +150,42 @@ def test_hysteresis_of_a_known_switch(capsys):
 
 
 def test_hysteresis_of_the_wrong_sign_takes_as_few_steps(capsys):
-    fake = HystSession(2.8866, -0.1912)
+    fake = PointSession(2.8866, {}, switched=-0.1912)
     samples.hyst(samples.Simulator(fake, 1.2, 27))
     printed = figures(capsys.readouterr().out)
     assert printed["hyst_mv"] == pytest.approx(-191.2, abs=1.0)
     assert len(fake.steps) == 10 + 3 + 10
+
+
+class WakeSession(FakeSession):
+    """Decides a second sample rightly only when FIRE comes after the tap has settled, and repeats the first
+    sample's decision before that."""
+
+    def __init__(self, threshold, settled):
+        super().__init__(threshold)
+        self.settled = settled
+
+    def transient(self, settings, stop, step, measures, temp):
+        self.steps.append((settings, stop, temp))
+        first = settings["rail_first"] < self.threshold
+        second = settings["rail"] < self.threshold if settings["tfire"] >= self.settled else first
+        if any("step_from_en" in line for line in measures):
+            fire = settings["tfire"]
+            lines = [f"step_from_en = {fire + 6e-9}", "step_from_fire = 6e-9", f"step_decision = {1.2 * second}"]
+            lines += [f"step_{node}_{kind} = 0.7" for node in ("tap", "refi") for kind in ("before", "max", "min")]
+            return "\n".join(lines) + "\n"
+        return f"step_dec0 = {1.2 * first}\nstep_dec1 = {1.2 * second}\n"
+
+
+def test_wake_finds_the_earliest_correct_fire(capsys):
+    fake = WakeSession(2.9041, 1.13e-6)
+    samples.wake(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["trip_v"] == pytest.approx(2.9041, abs=0.0006)
+    assert printed["t_decide_ns"] == pytest.approx(2506, abs=0.5)
+    assert 1130 <= printed["fire_min_ns"] <= 1130 + 2500 / 2 ** samples.FIRE_STEPS
+
+
+def test_wake_that_never_settles_fails():
+    with pytest.raises(MeasureError, match="no crossing"):
+        samples.wake(samples.Simulator(WakeSession(2.9041, 3e-6), 1.2, 27))

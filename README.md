@@ -22,19 +22,19 @@ average.
 ## Results
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a
-clean clone of commit 0d30379, 8 cores and an empty HOME, which took 40 minutes (2402 s). The comparator, the
+clean clone of commit 2d993d9, 8 cores and an empty HOME, which took 29 minutes (1749 s). The comparator, the
 latch, the trim mux and the hysteresis switch are drawn and simulated from their extraction; the divider,
 level shifter and reference replica are schematics, and the whole-circuit benches hold the sequencer as the
 kit's standard cells. Every figure comes from a run at the configuration's tolerances, and every one of the
 89 command runs got through on its first run. The run ended SIGNOFF OPEN for the whole monitor, with only the
 items of signoff/pending failing (the model and the sequencer's flow, not built yet), and SIGNOFF PASS for
 each of the four drawn blocks; all three planted faults were caught. The slow and fast corners are in
-section 5 of doc/datasheet.rst. CI took longer than the 30 minutes aimed at (section 4.21 of
-doc/design_notes.rst).
+section 5 of doc/datasheet.rst. CI stays within the 30 minutes aimed at, with little margin (section 4.22
+of doc/design_notes.rst).
 
 | Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
-| threshold | worst error after trim | at most 30 mV | 7.5 mV | trim |
+| threshold | worst error after trim, 1.2 V and 27 C and the four supply and temperature corners | at most 30 mV | 7.5 mV | trim |
 | threshold_mc | worst error after trim, 30 samples | at most 30 mV | 11.9 mV (sample 12) | trim |
 | trip | samples to trip | at most 3 | 3 | trip |
 | no_false_trip | flag assertions | 0 | 0 | ripple |
@@ -44,7 +44,7 @@ doc/design_notes.rst).
 | current | VDDA and VRAIL average | at most 60 nA | 34.50 nA | power |
 | function_typ | samples in error | 0 | 0 | monitor |
 | kickback (stretch) | peak at TAP | at most 1 mV | 41.19 mV | kick |
-| hysteresis (own) | release less fall | 90 to 110 mV | 99.5 mV | hyst |
+| hysteresis (own) | release less fall | 90 to 110 mV | 99.7 mV | hyst |
 | oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.357 V | stress |
 | vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.060 nA | start |
 
