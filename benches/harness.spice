@@ -47,10 +47,11 @@ xdone   DONEB DONE VBENCH VSS                                 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * A step near the latch's regeneration time sent a Newton iterate far out, where
 * the kit's PSP103 gave NaN and the run stopped with "timestep too small". This
-* source drives only its resistor: its corners every 0.3 ns for 32 ns from START
-* hold the steps below about 0.3 ns while the comparator decides.
+* source drives only its resistor: its corners every 0.6 ns for 34 ns from START
+* hold the steps below about 0.32 ns while the comparator decides, since ngspice
+* starts again from a tenth of the spacing after each corner.
 .subckt step_limit VSS start=0
-vstep   STEP VSS pulse(0 1m {start} 0.3n 0.3n 0.3n 1.2n 27)   $ 27 periods of four corners
+vstep   STEP VSS pulse(0 1m {start} 0.6n 0.6n 0.6n 2.4n 14)   $ 14 periods of four corners
 rstep   STEP VSS 1meg
 .ends step_limit
 
