@@ -161,8 +161,8 @@ The comparator, the latch, the trim mux and the hysteresis switch are drawn, eac
 layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
 configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
 and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
-figures from the clean-clone CI runs of commits 0d30379 and 2d993d9, which gave the same figures; the wiring
-figure is the extraction's total.
+figures from the clean-clone CI runs of commits 0d30379, 2d993d9 and 9e2f77a, which gave the same figures; the
+wiring figure is the extraction's total.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +223,9 @@ has a wide line on Metal2 or above.
 5. Characteristics
 ------------------
 
-The figures below come from `.ci/run` on a clean clone of commit 2d993d9 (8 cores, empty HOME, 1749 s), each
+The figures below come from `.ci/run` on a clean clone of commit 9e2f77a (8 cores, empty HOME, 1573 s), each
 at the configuration's tolerances and on its first run: all 89 command runs of the whole monitor's
-configuration got through on their first run. The commits after it change tests and documents only. The comparator, the latch, the trim mux and the hysteresis
+configuration got through on their first run. The comparator, the latch, the trim mux and the hysteresis
 switch are simulated from their extraction, the divider, level shifter and reference replica from their
 schematics, and the sequencer in the whole-monitor benches as kit cells. Typical is tt, 1.2 V, 27 C and a
 3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives
@@ -275,18 +275,18 @@ and a 3.6 V rail.
      - FIRE to DEC at 1 mV tap overdrive
      - at most 50 ns at slow
      - not run
-     - 21.97 ns
+     - 21.95 ns
      - not run
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - 2.80 mV
+     - 2.81 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - 34.50 nA
+     - 34.51 nA
      - not run
      - not run
    * - function
@@ -298,9 +298,9 @@ and a 3.6 V rail.
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - 41.19 mV
+     - 41.11 mV
      - 22.84 mV
-     - 44.94 mV
+     - 44.86 mV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
@@ -343,9 +343,9 @@ The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16
 chose 9 at the fast corner, where the untrimmed threshold lies about 1 mV from the boundary between two codes.
 The wake bench's earliest correct FIRE after EN, its margin for tap settling, is 1133 ns at the typical corner,
 1680 ns at the slow and 664 ns at the fast one. The kick bench splits its figure into the common-mode step of
-TAP and REFI over the first 3 ns after FIRE (40.65, 10.42 and 43.95 mV at typical, slow and fast), TAP less
-REFI where the comparator's outputs first part by 0.1 V (-6.65, -4.37 and -3.66 mV) and the peak of TAP after
-that point (32.29, 16.49 and 36.76 mV). The sequencer's own testbench gives 0 failures and 0 unknown outputs
+TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and 43.85 mV at typical, slow and fast), TAP less
+REFI where the comparator's outputs first part by 0.1 V (-4.92, -4.30 and -4.86 mV) and the peak of TAP after
+that point (34.29, 16.57 and 36.10 mV). The sequencer's own testbench gives 0 failures and 0 unknown outputs
 (Icarus, RTL); its timing through the kit's flow is not run yet.
 
 The two plots are from an earlier CI run, of commit f76fc0e, before any block was drawn: the whole monitor
@@ -363,23 +363,23 @@ three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_s
 and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
 below.
 
-- On the drawn core the decision-time row is met at the slow corner (21.97 ns, extracted, clean-clone CI runs
-  of 0d30379 and 2d993d9), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
+- On the drawn core the decision-time row is met at the slow corner (21.95 ns, extracted, clean-clone CI run
+  of 9e2f77a), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
   schematic, the comparator sat balanced at 1 mV of tap overdrive and gave no decision (design notes,
   item 1.9).
 - Runs stopped with "timestep too small" during comparator decisions, where the kit's PSP103 returned NaN at
-  a runaway Newton iterate (design notes, item 4.18). A step limit from every FIRE (item 4.20) removed them:
-  in the same CI run every one of the 89 command runs got through on its first run.
+  a runaway Newton iterate (design notes, item 4.18). A step limit from every FIRE (items 4.20 and 4.24)
+  removed them: in the same CI run every one of the 89 command runs got through on its first run.
 - The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
 - The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
 - Kickback, a stretch row, is far above 1 mV.
-- CI took 29 minutes (1749 s) on 8 cores, within the 30 minutes aimed at but with little margin (design
-  notes, item 4.22).
+- CI took 26 minutes (1573 s) on 8 cores, within the 30 minutes aimed at. Runs of the same benches on this
+  machine varied by more than 10% (design notes, items 4.22 and 4.24).
 
 Three faults are planted as patches, each applied by signoff to a copy of the project in CI: the hysteresis
 switch driven from the wrong phase, which the hysteresis row must catch, a one-of-three vote in the sequencer,
 which the sequencer's testbench must catch, and the comparator's two input wells drawn as one, which LVS must
-catch. In the clean-clone CI run of commit 2d993d9 all three were caught: the hysteresis row read -93.2, -91.8
+catch. In the clean-clone CI run of commit 9e2f77a all three were caught: the hysteresis row read -93.2, -91.8
 and -92.2 mV at typical, slow and fast, the testbench counted 3124 failed checks, and LVS reported "the ports
 INP and INN are shorted".
 

@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 to 4.23 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
+(items 1.8, 1.9, 4.17 to 4.24 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
 1. Comparator
@@ -455,7 +455,10 @@ come from its own development decks with an rhigh stand-in for the divider.
 
    The sum of all runs is 12142 s. The whole-circuit benches are now 54% of it, because the nine of them
    run side by side at the start and each takes about 1.5 times as long as in the old order (monitor 776,
-   1178 and 811 s at typ, slow and fast), and the trim bench 27%. The margin to 30 minutes is small.
+   1178 and 811 s at typ, slow and fast), and the trim bench 27%. A second clean-clone run with the same
+   benches, of commit 27841a3, took 1984 s (spec check 1783 s, faults 181 s): its whole-circuit runs at the
+   slow corner took 9 to 20% longer (monitor 1284 s), so one CI run's time varies by more than 10% on this
+   machine. Item 4.24 takes 8 to 16% out of every simulation.
 
 4.23 A larger step through the ripple
    The ripple deck keeps a 50 ns largest step for its whole 1520 us, where the other whole-circuit decks
@@ -464,6 +467,60 @@ come from its own development decks with an rhigh stand-in for the divider.
    1 ns before each FIRE moved by +0.30 mV (35.29 mV at the 3.02 V trough), which is 1.25 mV at the rail.
    The 50 ns step was kept. Raising the whole monitor deck's largest step from 0.5 us to 1 or 2 us saved
    only 5 to 7% of its points over its first four samples, and was not taken either.
+
+4.24 Cost of the step limit
+   The step limit of item 4.20 held the steps through each decision below 0.16 ns, not 0.3 ns, because
+   ngspice starts again from a tenth of the spacing after each of its corners: a sample deck spent about
+   550 of its 850 accepted points in the 32 ns after FIRE. Four forms were compared on the typical corner's
+   sample deck (extracted core, by hand with ngspice), each on the same transient at 1.32 V, 105 C and rail
+   2.8935 V. The table gives the Newton iterations of that transient and the largest step in the 32 ns after
+   FIRE.
+
+   ===============================================  ==========  ============
+   Step limit                                       Iterations  Largest step
+   ===============================================  ==========  ============
+   corners every 0.3 ns for 32 ns (item 4.20)       2590        0.158 ns
+   300 MHz sine across 1 nF for 11 periods          2585        0.27 ns
+   corners every 0.6 ns for 34 ns                   2166        0.32 ns
+   none                                             1730        8 ns
+   ===============================================  ==========  ============
+
+   The sine took fewer accepted points than the 0.3 ns corners (665 against 822) but rejected 223 steps
+   against 82, so it saved nothing. The transient at 1.08 V, 27 C and rail 2.892 V, which still stops at
+   4.50522 us without a step limit (item 4.18), got through with the 0.6 ns corners and with the sine. The
+   step limit now puts its corners every 0.6 ns. Over the first four samples of the monitor deck at the
+   typical corner it took 27703 iterations against 30118, with the same flags. Saving only the three
+   written vectors in that deck cut its memory from 230 to 66 MB, but not its time with eight copies side
+   by side (147 to 176 s with it, 143 to 170 s without), so that was not taken.
+
+   `.ci/run` on a clean clone of commit 9e2f77a, which has the 0.6 ns corners (8 cores, empty HOME), took
+   1573 s and ended as the run of item 4.22 did. All 89 command runs got through on their first run. Every
+   trim run gave the same worst error as before; the offset sigma moved from 2.80 to 2.81 mV and the slow
+   decision time from 21.97 to 21.95 ns, and the kick figures moved by up to 2.0 mV, since the steps
+   through each decision changed. The spec check took 1429 s and the planted faults 127 s (the
+   wrong-phase fault's runs 109, 121 and 85 s at typ, slow and fast). The table gives each bench as item
+   4.21 does.
+
+   ========  ====  =====  =====  =======  =====
+   Bench     Runs  Start  End    Longest  Sum
+   ========  ====  =====  =====  =======  =====
+   trip      3     2      552    550      1398
+   monitor   3     2      1032   1030     2504
+   ripple    3     2      1023   891      2167
+   trim      33    430    1154   111      2844
+   wake      3     1084   1286   193      547
+   decide    1     1111   1175   64       64
+   offset    30    1118   1321   64       896
+   power     1     1293   1429   136      136
+   kick      3     1293   1319   23       59
+   hyst      3     1309   1413   103      273
+   stress    3     1318   1357   38       96
+   start     3     1321   1350   11       28
+   seq_tb    1     0      0      0        0
+   ========  ====  =====  =====  =======  =====
+
+   The sum of all runs is 11012 s: the whole-circuit benches 6069 s (monitor 731, 1030 and 743 s at typ,
+   slow and fast), the trim bench 2844 s and the other sample searches 1780 s.
 
 5. Corner crossings
 -------------------

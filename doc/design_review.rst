@@ -156,7 +156,7 @@ of a clean-clone CI run and reran single decks.
        sequencer runs (design notes, item 4.16). With the drawn core, runs stopped during decisions, where
        the kit's PSP103 returned NaN at a runaway Newton iterate (item 4.18); a step limit from every FIRE
        took the trim bench from 5 of 31 runs with a second run to none, and gave the slow monitor deck its
-       figure on its first run (item 4.20).
+       figure on its first run (items 4.20 and 4.24, which spaces its corners 0.6 ns apart).
    * - T4
      - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
      - medium

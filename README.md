@@ -22,15 +22,15 @@ average.
 ## Results
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a
-clean clone of commit 2d993d9, 8 cores and an empty HOME, which took 29 minutes (1749 s). The comparator, the
+clean clone of commit 9e2f77a, 8 cores and an empty HOME, which took 26 minutes (1573 s). The comparator, the
 latch, the trim mux and the hysteresis switch are drawn and simulated from their extraction; the divider,
 level shifter and reference replica are schematics, and the whole-circuit benches hold the sequencer as the
 kit's standard cells. Every figure comes from a run at the configuration's tolerances, and every one of the
 89 command runs got through on its first run. The run ended SIGNOFF OPEN for the whole monitor, with only the
 items of signoff/pending failing (the model and the sequencer's flow, not built yet), and SIGNOFF PASS for
 each of the four drawn blocks; all three planted faults were caught. The slow and fast corners are in
-section 5 of doc/datasheet.rst. CI stays within the 30 minutes aimed at, with little margin (section 4.22
-of doc/design_notes.rst).
+section 5 of doc/datasheet.rst. CI stays within the 30 minutes aimed at (sections 4.22 and 4.24 of
+doc/design_notes.rst).
 
 | Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
@@ -39,11 +39,11 @@ of doc/design_notes.rst).
 | trip | samples to trip | at most 3 | 3 | trip |
 | no_false_trip | flag assertions | 0 | 0 | ripple |
 | wake | enable to decision | at most 3000 ns | 2505 ns | wake |
-| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 21.97 ns at the slow corner, its only corner | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.80 mV | offset |
-| current | VDDA and VRAIL average | at most 60 nA | 34.50 nA | power |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 21.95 ns at the slow corner, its only corner | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.81 mV | offset |
+| current | VDDA and VRAIL average | at most 60 nA | 34.51 nA | power |
 | function_typ | samples in error | 0 | 0 | monitor |
-| kickback (stretch) | peak at TAP | at most 1 mV | 41.19 mV | kick |
+| kickback (stretch) | peak at TAP | at most 1 mV | 41.11 mV | kick |
 | hysteresis (own) | release less fall | 90 to 110 mV | 99.7 mV | hyst |
 | oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.357 V | stress |
 | vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.060 nA | start |
