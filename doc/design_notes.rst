@@ -422,8 +422,9 @@ come from its own development decks with an rhigh stand-in for the divider.
      32 mV window (their untrimmed thresholds spread from 2.8665 to 2.9295 V), and the trimmed point is
      searched with three steps in 8 mV, since the trim law put it within 2.5 mV of its prediction in all 31.
      A sample takes 21 transients instead of 33 to 40, and in the CI run below each of those 31 runs gave
-     the same worst error as before (threshold 7.5 mV at typ, threshold_mc 11.9 mV worst, sample 12). The offset and decide searches use
-     the same 64 mV window with one more step each, which keeps their 0.5 and 0.25 mV resolution.
+     the same worst error as before (threshold 7.5 mV at typ, threshold_mc 11.9 mV worst, sample 12,
+     extracted core). The offset and decide searches use the same 64 mV window with one more step each,
+     which keeps their 0.5 and 0.25 mV resolution.
    - The hysteresis bench halves the rail's whole range, 2.7 to 3.6 V, to 0.9 mV for its untrimmed and its
      release thresholds, so it takes 23 transients whatever the switch does (tests/test_samples.py). The
      wrong-phase fault took 77 transients at the slow corner in its release search alone before, and 28 to
@@ -431,7 +432,9 @@ come from its own development decks with an rhigh stand-in for the divider.
 
    `.ci/run` on a clean clone of commit 2d993d9 (8 cores, empty HOME) took 1749 s, against 2402 s for
    0d30379, and ended SIGNOFF OPEN for the whole monitor, with only the items of signoff/pending failing,
-   and SIGNOFF PASS for the four drawn blocks. All 89 command runs got through on their first run. The spec
+   and SIGNOFF PASS for the four drawn blocks. Like every CI run of these notes, it simulates the comparator,
+   latch, trim mux and hysteresis switch from their extraction and the other blocks and the sequencer from
+   their schematics. All 89 command runs got through on their first run. The spec
    check took 1565 s and the planted faults 166 s (the wrong-phase fault's runs 139, 159 and 117 s at typ,
    slow and fast). The table gives each bench as item 4.21 does.
 
@@ -462,7 +465,8 @@ come from its own development decks with an rhigh stand-in for the divider.
 
 4.23 A larger step through the ripple
    The ripple deck keeps a 50 ns largest step for its whole 1520 us, where the other whole-circuit decks
-   take 0.5 us between samples. A copy of the typical corner's deck with a 100 ns step ran in 488 s
+   take 0.5 us between samples. A copy of the typical corner's deck from the CI run of 2d993d9 (extracted
+   core), run by hand with ngspice with a 100 ns step, ran in 488 s
    instead of 624 s alone (36065 accepted points against 50820), with the same flags, but TAP less REFI
    1 ns before each FIRE moved by +0.30 mV (35.29 mV at the 3.02 V trough), which is 1.25 mV at the rail.
    The 50 ns step was kept. Raising the whole monitor deck's largest step from 0.5 us to 1 or 2 us saved
@@ -489,7 +493,8 @@ come from its own development decks with an rhigh stand-in for the divider.
    against 82, so it saved nothing. The transient at 1.08 V, 27 C and rail 2.892 V, which still stops at
    4.50522 us without a step limit (item 4.18), got through with the 0.6 ns corners and with the sine. The
    step limit now puts its corners every 0.6 ns. Over the first four samples of the monitor deck at the
-   typical corner it took 27703 iterations against 30118, with the same flags. Saving only the three
+   typical corner (a copy from the CI run of 2d993d9, extracted core, cut to 420 us) it took 27703
+   iterations against 30118, with the same flags. Saving only the three
    written vectors in that deck cut its memory from 230 to 66 MB, but not its time with eight copies side
    by side (147 to 176 s with it, 143 to 170 s without), so that was not taken.
 

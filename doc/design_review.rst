@@ -46,7 +46,8 @@ of a clean-clone CI run and reran single decks.
      - high
      - rm_refin is a string of the divider's own rhigh sections, both ends on VREF, with a replica of the mux
        path and its off gates.
-     - trim at every corner over supply and temperature; kick prints the TAP and REFI excursions.
+     - trim at every corner, at 1.2 V and 27 C and the four corners of supply and temperature (design notes,
+       item 4.22); kick prints the TAP and REFI excursions.
    * - R4
      - At the fast corner the forward-biased source-well junction passes about 0.4 uA into each 1 Mohm input.
      - medium
