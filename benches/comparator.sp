@@ -3,6 +3,7 @@ rousemon comparator decision time at a fixed tap overdrive
 * comparator.sp  FIRE to DEC at 24 mV tap overdrive
 * ------------------------------------------------------------------------------
 .include circuit/rm_lshift.spice
+.include circuit/rm_string.spice
 .include circuit/rm_divider.spice
 .include circuit/rm_trimmux.spice
 .include circuit/rm_hyst.spice
@@ -10,6 +11,7 @@ rousemon comparator decision time at a fixed tap overdrive
 .include circuit/rm_latch.spice
 .include circuit/rousemon_core.spice
 .include benches/harness.spice
+.include benches/timing.spice
 
 * ------------------------------------------------------------------------------
 * sample conditions
@@ -20,10 +22,7 @@ rousemon comparator decision time at a fixed tap overdrive
 .param rail_high = 3.00
 .param rail_low  = 2.80
 .param first     = 2u
-.param period    = 10u
-.param width     = 3u
-.param tfire     = 2.5u
-.param edge      = 0.1n
+.param spacing   = 10u
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls
@@ -33,8 +32,8 @@ rousemon comparator decision time at a fixed tap overdrive
 vdda    vdda    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u {rail_high}
-+                      {first + period - 4u} {rail_high}  {first + period - 3u} {rail_low}
-+                      {first + 2 * period - 4u} {rail_low}  {first + 2 * period - 3u} {rail_high})
++                      {first + spacing - 4u} {rail_high}  {first + spacing - 3u} {rail_low}
++                      {first + 2 * spacing - 4u} {rail_low}  {first + 2 * spacing - 3u} {rail_high})
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7
@@ -45,17 +44,17 @@ vc3     c3      0  {vdd}
 ven     ens     0  pwl(0 0
 +                      {first} 0  {first + edge} {vdd}
 +                      {first + width} {vdd}  {first + width + edge} 0
-+                      {first + period} 0  {first + period + edge} {vdd}
-+                      {first + period + width} {vdd}  {first + period + width + edge} 0
-+                      {first + 2 * period} 0  {first + 2 * period + edge} {vdd}
-+                      {first + 2 * period + width} {vdd}  {first + 2 * period + width + edge} 0)
++                      {first + spacing} 0  {first + spacing + edge} {vdd}
++                      {first + spacing + width} {vdd}  {first + spacing + width + edge} 0
++                      {first + 2 * spacing} 0  {first + 2 * spacing + edge} {vdd}
++                      {first + 2 * spacing + width} {vdd}  {first + 2 * spacing + width + edge} 0)
 vfire   fires   0  pwl(0 0
 +                      {first + tfire} 0  {first + tfire + edge} {vdd}
 +                      {first + width} {vdd}  {first + width + edge} 0
-+                      {first + period + tfire} 0  {first + period + tfire + edge} {vdd}
-+                      {first + period + width} {vdd}  {first + period + width + edge} 0
-+                      {first + 2 * period + tfire} 0  {first + 2 * period + tfire + edge} {vdd}
-+                      {first + 2 * period + width} {vdd}  {first + 2 * period + width + edge} 0)
++                      {first + spacing + tfire} 0  {first + spacing + tfire + edge} {vdd}
++                      {first + spacing + width} {vdd}  {first + spacing + width + edge} 0
++                      {first + 2 * spacing + tfire} 0  {first + 2 * spacing + tfire + edge} {vdd}
++                      {first + 2 * spacing + width} {vdd}  {first + 2 * spacing + width + edge} 0)
 vhys    hyss    0  0
 xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 
@@ -63,10 +62,10 @@ xh      vrail vdda vbench 0 vrefsrc c0 c1 c2 c3 ens fires hyss dec bench_core
 * decision times
 * ------------------------------------------------------------------------------
 .tran 1n 26u 0 50n
-.meas tran t_low  trig v(xh.fire) val={vdd / 2} rise=1 td={first + period + tfire - 10n}
-+                 targ v(dec)     val={vdd / 2} rise=1 td={first + period + tfire - 10n}
-.meas tran t_high trig v(xh.fire) val={vdd / 2} rise=1 td={first + 2 * period + tfire - 10n}
-+                 targ v(dec)     val={vdd / 2} fall=1 td={first + 2 * period + tfire - 10n}
+.meas tran t_low  trig v(xh.fire) val={vdd / 2} rise=1 td={first + spacing + tfire - 10n}
++                 targ v(dec)     val={vdd / 2} rise=1 td={first + spacing + tfire - 10n}
+.meas tran t_high trig v(xh.fire) val={vdd / 2} rise=1 td={first + 2 * spacing + tfire - 10n}
++                 targ v(dec)     val={vdd / 2} fall=1 td={first + 2 * spacing + tfire - 10n}
 .meas tran t_low_ns  param='1e9 * t_low'
 .meas tran t_high_ns param='1e9 * t_high'
 .meas tran t_dec_ns  param='1e9 * max(t_low, t_high)'

@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------
 # flags.py  flag scores of the whole-monitor benches
 # ------------------------------------------------------------------------------
-"""Reads samples.txt, written by a whole-monitor deck with
-'wrdata samples.txt v(starts) v(flag) v(vrail)', and prints the bench's figure."""
 
 import argparse
 import os
@@ -12,13 +10,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, flag_assertions, logic_level, monitor_errors, samples_to_trip  # noqa: E402
+from timing import CYCLE, FIRE, WIDTH  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # sample timing
 # ------------------------------------------------------------------------------
-START_TO_RISE0 = 0.5e-6     # START rises half a CLK period before rise 0
-RISE0_TO_FIRE = 2.5e-6      # fall 2
-RISE0_TO_FLAG = 4.0e-6      # after rise 3, where FLAG is voted
+START_TO_RISE0 = CYCLE / 2        # START rises half a CLK period before rise 0
+RISE0_TO_FIRE = FIRE
+RISE0_TO_FLAG = WIDTH + CYCLE     # a cycle after rise 3, where FLAG is voted
 FALLING = 2.90
 RIPPLE_FROM = 3             # three samples at 3.3 V clear the reset flag
 
@@ -113,7 +112,7 @@ FIGURES = {"trip": trip, "ripple": ripple, "monitor": monitor}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="flag scores of the whole-monitor benches")
     parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("--samples", help="waveform file (default: $SIGNOFF_DIR/samples.txt)")
     parser.add_argument("--vdd", type=float, help="logic supply (default: $SIGNOFF_VDD)")

@@ -5,6 +5,7 @@ share of Rh taken by the closed hysteresis switch
 
 .include circuit/rousemon_core.spice
 .include circuit/rm_lshift.spice
+.include circuit/rm_string.spice
 .include circuit/rm_divider.spice
 .include circuit/rm_trimmux.spice
 .include circuit/rm_refin.spice

@@ -4,12 +4,14 @@ rousemon self-timed tail cut of the output latch
 * ------------------------------------------------------------------------------
 .include circuit/rousemon_core.spice
 .include circuit/rm_lshift.spice
+.include circuit/rm_string.spice
 .include circuit/rm_divider.spice
 .include circuit/rm_trimmux.spice
 .include circuit/rm_hyst.spice
 .include circuit/rm_refin.spice
 .include circuit/rm_comparator.spice
 .include benches/harness.spice
+.include benches/timing.spice
 
 * ------------------------------------------------------------------------------
 * sample conditions
@@ -20,9 +22,6 @@ rousemon self-timed tail cut of the output latch
 .param rail_high = 3.00
 .param first     = 2u
 .param second    = 8u
-.param width     = 3u
-.param tfire     = 2.5u
-.param edge      = 0.1n
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls

@@ -2,22 +2,15 @@
 # ------------------------------------------------------------------------------
 # requests.py  types out the sample request waveforms
 # ------------------------------------------------------------------------------
-"""Writes benches/requests.spice, the subcircuit bench_requests, whose CLK and
-START sources list every edge of 30 samples. Repeated sources (PWL r=0 and
-periodic PULSE) stopped whole-circuit runs with "timestep too small" at their
-repeated edges, so each edge is written out here instead. It also places a
-step limit of harness.spice at each sample's FIRE.
 
-    python3 benches/requests.py > benches/requests.spice
-"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from timing import CYCLE, CYCLES, EDGE, FIRE, PERIOD  # noqa: E402
 
 SAMPLES = 30
 FIRST = 10e-6        # rise 0 of sample 0
-PERIOD = 100e-6
-CYCLE = 1e-6
-CYCLES = 5
-EDGE = 0.1e-9
-FIRE = 2.5e-6        # FIRE rises on the third CLK fall of a sample, 2.5 us after rise 0
 
 
 def microseconds(seconds):
@@ -33,6 +26,8 @@ def pulses(starts, width):
     return points
 
 
+# Repeated sources (PWL r=0 and periodic PULSE) stopped whole-circuit runs with
+# "timestep too small" at their repeated edges, so every edge is typed out.
 def source(name, node, points):
     lines = []
     for index in range(0, len(points), 6):

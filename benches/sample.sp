@@ -4,6 +4,7 @@ rousemon two samples of the analog core
 * ------------------------------------------------------------------------------
 .include circuit/rousemon_core.spice
 .include benches/harness.spice
+.include benches/timing.spice
 
 * ------------------------------------------------------------------------------
 * sample conditions
@@ -18,13 +19,10 @@ rousemon two samples of the analog core
 .param trim2      = 0
 .param trim3      = 1
 .param hys        = 0
-.param tfire      = 2.5u
 
-* sample timing
+* sample starts
 .param first  = 2u
-.param second = 102u
-.param width  = 3u
-.param edge   = 0.1n
+.param second = {first + period}
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls
@@ -61,6 +59,6 @@ xstep2  0  step_limit start={second + tfire}
 * decisions
 * ------------------------------------------------------------------------------
 .tran 1n 105.1u 0 50n
-.meas tran dec_first  find v(dec) at=4.95u
-.meas tran dec_second find v(dec) at=104.95u
+.meas tran dec_first  find v(dec) at={first + tread}
+.meas tran dec_second find v(dec) at={second + tread}
 .end

@@ -4,20 +4,20 @@ rousemon tap settling through the trim mux
 * ------------------------------------------------------------------------------
 .include circuit/rousemon_core.spice
 .include circuit/rm_lshift.spice
+.include circuit/rm_string.spice
 .include circuit/rm_divider.spice
 .include circuit/rm_hyst.spice
 .include circuit/rm_refin.spice
 .include circuit/rm_comparator.spice
 .include circuit/rm_latch.spice
 .include benches/harness.spice
+.include benches/timing.spice
 
 * ------------------------------------------------------------------------------
 * timing
 * ------------------------------------------------------------------------------
 .param ton    = 2u
-.param settle = 2.5u
 .param wait   = 30u
-.param edge   = 0.1n
 
 * ------------------------------------------------------------------------------
 * supplies, rail and controls
@@ -51,14 +51,14 @@ xc15    vrail vdda vbench 0 vrefsrc high high high high ens fires hyss dec15 ben
 * steps throughout, the error came out up to 70 uV low at the slow corner.
 vstep   step    0  pulse(0 1 {ton} 2n 2n 0 4n {steps})
 rstep   step    0  1k
-.param steps = {(settle + 0.1u) / 4n}
-.tran 10n {ton + settle + wait + 0.1u} 0 20n
-.meas tran tap0_early  find v(xc0.xdut.tap)  at={ton + settle}
-.meas tran tap0_late   find v(xc0.xdut.tap)  at={ton + settle + wait}
-.meas tran tap8_early  find v(xc8.xdut.tap)  at={ton + settle}
-.meas tran tap8_late   find v(xc8.xdut.tap)  at={ton + settle + wait}
-.meas tran tap15_early find v(xc15.xdut.tap) at={ton + settle}
-.meas tran tap15_late  find v(xc15.xdut.tap) at={ton + settle + wait}
+.param steps = {(tfire + 0.1u) / 4n}
+.tran 10n {ton + tfire + wait + 0.1u} 0 20n
+.meas tran tap0_early  find v(xc0.xdut.tap)  at={ton + tfire}
+.meas tran tap0_late   find v(xc0.xdut.tap)  at={ton + tfire + wait}
+.meas tran tap8_early  find v(xc8.xdut.tap)  at={ton + tfire}
+.meas tran tap8_late   find v(xc8.xdut.tap)  at={ton + tfire + wait}
+.meas tran tap15_early find v(xc15.xdut.tap) at={ton + tfire}
+.meas tran tap15_late  find v(xc15.xdut.tap) at={ton + tfire + wait}
 .meas tran settle0_uv  param='1e6 * abs(tap0_late - tap0_early)'
 .meas tran settle8_uv  param='1e6 * abs(tap8_late - tap8_early)'
 .meas tran settle15_uv param='1e6 * abs(tap15_late - tap15_early)'

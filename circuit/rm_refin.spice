@@ -4,43 +4,10 @@
 .subckt rm_refin VREF REFI VDDA VSS
 
 * Replica string
-* The divider's own sections with both ends on VREF, so that the string
-* carries no DC current and REFI sits at VREF.
-
-* Ra, eight sections
-XRA1   VREF  SA1   VSS   rhigh w=0.5u l=158.46u
-XRA2   SA1   SA2   VSS   rhigh w=0.5u l=158.46u
-XRA3   SA2   SA3   VSS   rhigh w=0.5u l=158.46u
-XRA4   SA3   SA4   VSS   rhigh w=0.5u l=158.46u
-XRA5   SA4   SA5   VSS   rhigh w=0.5u l=158.46u
-XRA6   SA5   SA6   VSS   rhigh w=0.5u l=158.46u
-XRA7   SA6   SA7   VSS   rhigh w=0.5u l=158.46u
-XRA8   SA7   RT0   VSS   rhigh w=0.5u l=158.46u
-
-* Trim steps
-XS1    RT0   RT1   VSS   rhigh w=0.5u l=2.33u
-XS2    RT1   RT2   VSS   rhigh w=0.5u l=2.33u
-XS3    RT2   RT3   VSS   rhigh w=0.5u l=2.33u
-XS4    RT3   RT4   VSS   rhigh w=0.5u l=2.33u
-XS5    RT4   RT5   VSS   rhigh w=0.5u l=2.33u
-XS6    RT5   RT6   VSS   rhigh w=0.5u l=2.33u
-XS7    RT6   RT7   VSS   rhigh w=0.5u l=2.33u
-XS8    RT7   RT8   VSS   rhigh w=0.5u l=2.33u
-XS9    RT8   RT9   VSS   rhigh w=0.5u l=2.33u
-XS10   RT9   RT10  VSS   rhigh w=0.5u l=2.33u
-XS11   RT10  RT11  VSS   rhigh w=0.5u l=2.33u
-XS12   RT11  RT12  VSS   rhigh w=0.5u l=2.33u
-XS13   RT12  RT13  VSS   rhigh w=0.5u l=2.33u
-XS14   RT13  RT14  VSS   rhigh w=0.5u l=2.33u
-XS15   RT14  RT15  VSS   rhigh w=0.5u l=2.33u
-
-* Rb, three sections
-XRB1   RT15  SB1   VSS   rhigh w=0.5u l=124.97u
-XRB2   SB1   SB2   VSS   rhigh w=0.5u l=124.97u
-XRB3   SB2   RH    VSS   rhigh w=0.5u l=124.97u
-
-* Rh
-XRH    RH    VREF  VSS   rhigh w=0.5u l=17.785u
+* The divider's own string with both ends on VREF, so that it carries no DC
+* current and REFI sits at VREF.
+XSTR   VREF  RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 RT9 RT10 RT11 RT12 RT13 RT14 RT15
++      RH    VREF  VSS   rm_string
 
 * Hysteresis switch junction
 XMH    RH    VSS   VREF  VSS   sg13_lv_nmos w=4u l=0.13u ng=2     $ held off

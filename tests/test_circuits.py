@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 CIRCUIT = Path(__file__).resolve().parent.parent / "circuit"
-BLOCKS = ["rm_lshift", "rm_divider", "rm_trimmux", "rm_hyst", "rm_refin", "rm_comparator", "rm_latch"]
+BLOCKS = ["rm_lshift", "rm_string", "rm_divider", "rm_trimmux", "rm_hyst", "rm_refin", "rm_comparator", "rm_latch"]
+SHARED = {"rm_string"}
 KIT_DEVICES = re.compile(r"sg13_(lv|hv)_(n|p)mos|rhigh|rppd|rsil|cap_cmim|sg13g2_\w+", re.I)
 
 
@@ -39,7 +40,8 @@ def test_block_is_one_subcircuit_of_kit_devices(block):
         if card.startswith("."):
             assert card.split()[0].lower() in (".subckt", ".ends"), card
         elif kind == "x":
-            assert KIT_DEVICES.fullmatch(instance_model(card)), f"{block}: {card}"
+            model = instance_model(card)
+            assert KIT_DEVICES.fullmatch(model) or model in SHARED, f"{block}: {card}"
         else:
             assert kind == "c", f"{block}: only kit devices and estimated capacitors, not '{card}'"
 
