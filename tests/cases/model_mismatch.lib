@@ -1,0 +1,6 @@
+* ngspice mismatch parameters, as the kit's LV mismatch file gives them
+.param sg13g2_lv_nmos_delvto_mm  = 0.0039
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022
+.param sg13g2_lv_pmos_factuo_mm  = 0.0033
