@@ -5,13 +5,22 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout rules pictures test signoff check crossings clean
+.PHONY: monitor all netlist layout rules pictures curves test signoff check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WHOLE   := signoff/rousemon.toml
 SMALL   := $(filter-out $(WHOLE),$(CONFIGS))
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/rm_*.py))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MONITOR := build/monitor
+
+# whole monitor at the typical corner, rail falling through 2.90 V and back
+monitor: all
+	@rm -rf $(MONITOR)
+	signoff sim $(WHOLE) monitor --corner typ --out $(MONITOR)
+	@grep '^sample ' $(MONITOR)/spec/monitor/typ/command.log
+	$(PYTHON) doc/plots.py monitor $(MONITOR)/spec/monitor/typ/samples.txt $(MONITOR)/trip_typ.png typical
+	@echo "trip sequence: $(MONITOR)/trip_typ.png"
 
 all: netlist layout
 
@@ -43,13 +52,25 @@ pictures: layout
 	$(KLAYOUT) -r doc/layouts.py
 
 # sequencer testbench, RTL and gate level
-.PHONY: seq-tb seq-tb-gate
+.PHONY: seq-tb seq-tb-gate seq-tb-both
 
 seq-tb:
-	@set -o pipefail; tb/run_seq_tb.sh rtl | awk '{ print } $$3 != 0 { bad = 1 } END { exit bad }'
+	@set -o pipefail; tb/run_tb.sh seq rtl | awk '{ print } /^(failures|unknowns) = / && $$3 != 0 { bad = 1 } END { exit bad }'
 
 seq-tb-gate: build/seq/rm_seq_gl.v
-	@set -o pipefail; tb/run_seq_tb.sh gate | awk '{ print } $$3 != 0 { bad = 1 } END { exit bad }'
+	@set -o pipefail; tb/run_tb.sh seq gate | awk '{ print } /^(failures|unknowns) = / && $$3 != 0 { bad = 1 } END { exit bad }'
+
+seq-tb-both: build/seq/rm_seq_gl.v
+	@set -o pipefail; tb/run_tb.sh seq both | awk '{ print } /^(failures|unknowns) = / && $$3 != 0 { bad = 1 } END { exit bad }'
+
+# behavioural model of the whole monitor, around the sequencer's RTL or gates
+.PHONY: model-tb model-tb-gate
+
+model-tb:
+	@set -o pipefail; tb/run_tb.sh model rtl | awk '{ print } /^(failures|unknowns) = / && $$3 != 0 { bad = 1 } END { exit bad }'
+
+model-tb-gate: build/seq/rm_seq_gl.v
+	@set -o pipefail; tb/run_tb.sh model gate | awk '{ print } /^(failures|unknowns) = / && $$3 != 0 { bad = 1 } END { exit bad }'
 
 # tests and sign-off
 test: all
@@ -70,6 +91,13 @@ signoff: all
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test rules signoff
+
+# datasheet curves, run by hand outside CI
+curves: all
+	@rm -rf build/curves
+	signoff sim signoff/curves/curves.toml tempco overdrive -j $$(nproc) --out build/curves | tee build/curves.log
+	$(PYTHON) doc/plots.py tempco build/curves/spec/tempco doc/tempco.png
+	$(PYTHON) doc/plots.py overdrive build/curves/spec/overdrive doc/overdrive.png
 
 # corner crossings, run by hand outside CI
 crossings: all

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # measure.py  searches and scores over monitor samples
 # ------------------------------------------------------------------------------
-"""Threshold searches, flag scoring and log parsing for the rousemon benches."""
 
 import math
 import re

@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------
 # runner.py  ngspice runs of the command benches
 # ------------------------------------------------------------------------------
-"""Deck assembly, ngspice runs and their checks, shared by every command bench.
-
-Every run keeps the tolerances of the sign-off configuration. A deck that
-fails may be run once more on another time grid, with half its largest step
-and 0.7 times its print step, never with a looser tolerance, and each bench
-prints how many runs its worst simulation needed.
-"""
 
 import os
 import re
@@ -24,7 +17,9 @@ NGSPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b(?!\s*=)(?!: measure
 RETRYABLE = re.compile(r"Timestep too small|Transient op failed|operating point could not")
 
 # second run
-# A stall sits at one point of one time grid. Halving the largest step alone
+# A run that fails may be run once more on another time grid, never with a
+# looser tolerance, and each bench prints how many runs its worst simulation
+# needed. A stall sits at one point of one time grid. Halving the largest step alone
 # left the grid of a power-up ramp unchanged, so the print step, which sets the
 # first step after every breakpoint, moves as well.
 SECOND_LARGEST = 0.5

@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # samples.py  sample-by-sample searches on the analog core
 # ------------------------------------------------------------------------------
-"""Command benches that search the analog core one real sample at a time."""
 
 import argparse
 import os
@@ -12,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, find_threshold, halve_threshold, logic_level, read_values, worst_error  # noqa: E402
 from runner import ROOT, Session, compose  # noqa: E402
+from timing import FIRE, PERIOD, READ  # noqa: E402
 
 DECK = ROOT / "benches" / "sample.sp"
 
@@ -19,9 +19,9 @@ DECK = ROOT / "benches" / "sample.sp"
 # sample timing, as in sample.sp
 # ------------------------------------------------------------------------------
 FIRST = 2e-6
-SECOND = 102e-6
-FIRE_DELAY = 2.5e-6
-READ_AFTER = 2.95e-6    # decision read, before EN and FIRE fall
+SECOND = FIRST + PERIOD
+FIRE_DELAY = FIRE
+READ_AFTER = READ
 LARGEST_STEP = 50e-9
 
 # ------------------------------------------------------------------------------
@@ -38,6 +38,9 @@ POINT_WINDOW = 0.008       # supply and temperature corners lie within 4 mV of t
 FIRE_STEPS = 5             # earliest correct FIRE to 78 ns
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40.0, 105.0)
+CURVE_SUPPLIES = (1.08, 1.2, 1.32)
+CURVE_TEMPERATURES = (-40.0, -10.0, 27.0, 60.0, 105.0)
+OVERDRIVES = (0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 30e-3)
 RAIL_RANGE = (2.7, 3.6)
 RESOLUTION = 0.001
 
@@ -120,11 +123,25 @@ def trim_code(untrimmed):
     return min(15, max(0, 8 - round((untrimmed - TARGET) / TRIM_STEP)))
 
 
-def trim(sim):
+def point_label(vdd, temp):
+    return f"{vdd:.2f}".replace(".", "v") + "_" + f"{temp:g}".replace("-", "m")
+
+
+def print_points(points):
+    for (vdd, temp), value in sorted(points.items()):
+        print(f"thr_{point_label(vdd, temp)}c = {value:.5f}")
+
+
+def trimmed_at_27(sim):
+    """Untrimmed threshold, trim code and trimmed threshold at 1.2 V and 27 C."""
     untrimmed = sim.threshold(8, 1.2, 27)
     code = trim_code(untrimmed)
     predicted = untrimmed + (code - 8) * TRIM_STEP
-    trimmed = sim.threshold(code, 1.2, 27, centre=predicted, window=TRIMMED_WINDOW, steps=3)
+    return untrimmed, code, sim.threshold(code, 1.2, 27, centre=predicted, window=TRIMMED_WINDOW, steps=3)
+
+
+def trim(sim):
+    untrimmed, code, trimmed = trimmed_at_27(sim)
     points = {(1.2, 27.0): trimmed}
 
     # Only the four corners of supply and temperature are searched. With the
@@ -135,9 +152,7 @@ def trim(sim):
     (vdd, temp), error = worst_error(points, TARGET)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")
-    for (point_vdd, point_temp), value in sorted(points.items()):
-        label = f"{point_vdd:.2f}".replace(".", "v") + "_" + f"{point_temp:g}".replace("-", "m")
-        print(f"thr_{label}c = {value:.5f}")
+    print_points(points)
     print(f"worst_vdd = {vdd:g}")
     print(f"worst_temp = {temp:g}")
     print(f"thr_err_mv = {1000 * error:.3f}")
@@ -204,11 +219,41 @@ def wake(sim):
     print(f"t_decide_ns = {1e9 * worst:.3f}" if worst != float("inf") else "t_decide_ns = 1e9")
 
 
-BENCHES = {"trim": trim, "hyst": hyst, "offset": offset, "decide": decide, "wake": wake}
+# ------------------------------------------------------------------------------
+# curves for the datasheet, outside CI
+# ------------------------------------------------------------------------------
+def tempco(sim):
+    _, code, trimmed = trimmed_at_27(sim)
+    points = {(1.2, 27.0): trimmed}
+    for vdd in CURVE_SUPPLIES:
+        for temp in CURVE_TEMPERATURES:
+            if (vdd, temp) not in points:
+                points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=POINT_WINDOW, steps=5)
+    print(f"code = {code}")
+    print_points(points)
+    print(f"thr_err_mv = {1000 * worst_error(points, TARGET)[1]:.3f}")
+
+
+def overdrive(sim):
+    rail = sim.threshold(8, steps=8)
+    print(f"trip_v = {rail:.5f}")
+    worst = 0.0
+    for tap_overdrive in OVERDRIVES:
+        for side, sign in (("below", -1), ("above", 1)):
+            _, after_fire, decision, _ = sim.edge([rail - sign * 0.02, rail + sign * tap_overdrive / TAP_RATIO])
+            if after_fire is None or decision != (sign < 0):
+                raise MeasureError(f"no correct decision at {1000 * tap_overdrive:g} mV {side} the trip point")
+            print(f"t_dec_{side}_{round(1e6 * tap_overdrive)}uv_ns = {1e9 * after_fire:.3f}")
+            worst = max(worst, after_fire)
+    print(f"t_dec_ns = {1e9 * worst:.3f}")
+
+
+BENCHES = {"trim": trim, "hyst": hyst, "offset": offset, "decide": decide, "wake": wake, "tempco": tempco,
+           "overdrive": overdrive}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="sample-by-sample searches on the analog core")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     session = None

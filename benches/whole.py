@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------
 # whole.py  runs a whole-monitor deck and scores it
 # ------------------------------------------------------------------------------
-"""Runs one transient deck of benches/ with the models and cells that signoff
-gives, and prints the bench's figures."""
 
 import argparse
 import os
@@ -59,7 +57,7 @@ def figures(bench, output, folder, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="runs a whole-monitor deck and scores it")
     parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power", "stress", "start", "kick"])
     arguments = parser.parse_args(argv)
     try:

@@ -2,9 +2,6 @@
 # ------------------------------------------------------------------------------
 # mux_tree.py  gate tables of the trim mux and its replica
 # ------------------------------------------------------------------------------
-"""Types out the transmission-gate tables of rm_trimmux and of the mux replica in
-rm_refin. The rest of both files is hand-written; tests/test_mux_tree.py keeps
-the committed tables equal to this output."""
 
 import sys
 

@@ -8,31 +8,38 @@ rousemon brown-out monitor
 1. Design
 ---------
 
-rousemon watches a 3.3 V rail for the always-on domain of an SG13G2 power-management chip. Every 100 us the
-sequencer switches on a 5.5 Mohm rhigh divider from the rail through an sg13_hv PMOS, waits 2.5 us for the
-selected trim tap to settle and fires a dynamic latch comparator against a 0.7 V reference. The decision is
-latched, the divider is switched off and FLAG becomes the majority of the two previous decisions and the new one.
-A flagged rail shortens the divider by Rh, so the flag is released only above 3.00 V.
+rousemon watches a 3.3 V rail for the always-on domain of an SG13G2 power-management chip and raises FLAG when
+the rail falls through 2.90 V, within three samples at a 10 kHz sample rate. Every 100 us the sequencer
+switches on a 5.5 Mohm rhigh divider from the rail through an sg13_hv PMOS, waits 2.5 us for the selected trim
+tap to settle and fires a dynamic latch comparator against a 0.7 V reference. The decision is latched, the
+divider is switched off and FLAG becomes the majority of the two previous decisions and the new one. A flagged
+rail shortens the divider by Rh, so the flag is released only above 3.00 V.
 
-The comparator is gate-and-bulk driven. Each input PMOS sits in its own n-well, and the input drives both gate and
-well, so the body transconductance adds to the gate transconductance while the pair integrates and regenerates.
-With a 0.7 V input at a 1.08 V supply the pair sees about 0.35 V of source-gate voltage, and the source-well
-junction is forward biased by about the same voltage, which lowers the threshold of the pair where headroom is
-least. The separate wells rule out a common-centroid pair in one well, so the pair is sized for offset and
-speed rather than area. The published circuit this follows is "Design of a High-Speed and Low Power CMOS
-Comparator for A/D Converters" (F. Shakibaee, A. Bijari, S. H. Zahiri, Journal of Electrical and Computer
+The comparator is gate-and-bulk driven. Each input PMOS sits in its own n-well, and the input drives both gate
+and well, so the body transconductance adds to the gate transconductance while the pair integrates and
+regenerates. With a 0.7 V input at a 1.08 V supply the pair sees about 0.35 V of source-gate voltage, and the
+source-well junction is forward biased by about the same voltage, which lowers the threshold of the pair where
+headroom is least. The separate wells rule out a common-centroid pair in one well, so the pair is sized for
+offset and speed rather than area. The published circuit this follows is "Design of a High-Speed and Low Power
+CMOS Comparator for A/D Converters" (F. Shakibaee, A. Bijari, S. H. Zahiri, Journal of Electrical and Computer
 Engineering Innovations 9(2), 2021), section "Proposed structure", Fig. 3 and equation 8.
 
 The source is the hazard. The comparator's well current and kickback land on a tap of about 1 Mohm that was
-switched on 2.5 us before. The reference input therefore sees a replica of the tap's network (rm_refin), so that
-matched charge acts in common mode, and a weak keeper holds the tail node during settling, so that FIRE moves it
-little.
+switched on 2.5 us before. The reference input therefore sees a replica of the tap's network (rm_refin), so
+that matched charge acts in common mode, and a weak keeper holds the tail node during settling, so that FIRE
+moves it little.
+
+Every figure below names the run that made it and its source. "Extracted" means the whole analog core with the
+comparator, the latch, the trim mux and the hysteresis switch simulated from their extraction and the divider,
+level shifter and reference replica from their schematics. "Model" means the Python model in model/, fed by
+the block simulations of the model bench at the same corner. The sequencer is simulated as the kit's standard
+cells in every whole-monitor bench.
 
 2. Pins
 -------
 
-The pins are listed in the table below. VDDA and VDDD are joined at chip level and are separate pins so that the
-analog current can be measured alone.
+The pins are listed in the table below. VDDA and VDDD are joined at chip level and are separate pins so that
+the analog current can be measured alone.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +51,7 @@ analog current can be measured alone.
    * - VRAIL
      - input
      - 2.7 to 3.6 V
-     - sensed rail; feeds the divider and the level shifter
+     - sensed rail, which feeds the divider and the level shifter
    * - VDDA
      - power
      - 1.08 to 1.32 V
@@ -60,11 +67,11 @@ analog current can be measured alone.
    * - VREF
      - input
      - 0.7 V
-     - reference, driven through 20 kohm and 2 pF in every testbench
+     - reference
    * - TRIM[3:0]
      - input
      - VDDA
-     - static trim code; code 8 is untrimmed
+     - static trim code (code 8 is untrimmed)
    * - CLK
      - input
      - VDDD
@@ -86,150 +93,175 @@ analog current can be measured alone.
      - VDDD
      - high when the sample is over and CLK may stop
 
-3. Operation
-------------
+3. Operating conditions
+-----------------------
 
-One sample takes three and a half CLK periods, as the table below shows. After reset FLAG is high and the vote
-history is 11, so the rail is taken to be low until two samples show it good. HYS equals FLAG.
+The IP is specified over the conditions in the table below, which the three sign-off corners bound.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDDA, VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - VRAIL
+     - 2.7 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - VREF
+     -
+     - 0.7 V
+     -
+   * - CLK while a sample runs
+     -
+     - 1 MHz
+     -
+   * - Sample rate
+     -
+     - 10 kHz
+     -
+
+4. Absolute maximum ratings
+---------------------------
+
+The kit's model cards give the sg13_hv devices a largest gate-source and drain-source voltage of 3.0 V, below
+the 3.6 V top of the rail. The level shifter and the divider's switch are stacked so that no sg13_hv device
+sees more than 3.0 V, which the stress bench checks up to the rail in the table below. No condition beyond the
+operating range has been simulated, so the operating range is also the limit of use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Largest seen, typical / slow / fast
+   * - VRAIL
+     - 3.6 V
+     - 3.3 / 2.7 / 3.6 V, the corner's rail
+   * - sg13_hv gate-source or gate-drain voltage
+     - 3.0 V
+     - 2.357 / 1.745 / 2.765 V (stress bench, extracted, CI run of ea591d4)
+   * - sg13_hv drain-source voltage
+     - 3.0 V
+     - 2.392 / 2.292 / 2.765 V (stress bench, extracted, CI run of ea591d4)
+   * - VDDA, VDDD
+     - 1.32 V
+     - 1.32 V at the fast corner
+
+5. Parts outside the IP
+-----------------------
+
+Every bench places the parts in the table below around the IP, and a user's chip must provide the same or
+better.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value in every bench
+     - Why
+   * - Rail decoupling
+     - 100 pF on VRAIL, fed through 10 ohm
+     - Without it a whole-monitor run stopped with "timestep too small" at the rail node when the divider
+       switched on.
+   * - Reference source
+     - 0.7 V through 20 kohm, 2 pF on VREF
+     - The replica string draws no DC current, so VREF may come from a high-impedance source.
+   * - Input drivers
+     - one sg13g2_buf_1 on each of TRIM[3:0], CLK, START and RST_N
+     - Real edges from the kit's cells.
+   * - Output loads
+     - one sg13g2_inv_1 on FLAG and on DONE
+     - The next stage.
+
+6. Power sequencing
+-------------------
+
+The benches bring the rail up before VDDA (start bench) and after it (every other bench), and drop VDDA with
+the rail up. VDDD is up before RST_N is released in every bench, and the sequencer must be held in reset until
+it is. After RST_N is released FLAG is high and the vote history holds two low-rail decisions, so the rail is
+taken to be low until two samples show it good. The table below gives the
+rail current in the two cases where the rail is up and VDDA is not (start bench, extracted, CI run of
+ea591d4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What the IP does
+     - I(VRAIL), typical / slow / fast
+   * - Rail rises first, VDDA at 0 V
+     - the level shifter powers up with GN high, so the divider stays off
+     - 0.0535 / 0.0463 / 0.228 nA
+   * - VDDA lost while EN is high
+     - the loss-of-VDDA sense pulls GN to the rail and the divider switches off
+     - 0.0597 / 0.0457 / 0.223 nA
+
+Both are held to 10 nA by rows of the project's own (rail_first and vdda_lost). In the benches VDDA rises in
+20 ns and the rail in 1 us.
+
+7. Sample timing
+----------------
+
+The sample timing is given in the table below. It is kept in one file, benches/timing.spice, which every bench
+reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from rise 0
      - Edge
      - Action
    * - 0
      - rise 0, START high
-     - EN high: GN falls, divider on, tail keeper on
+     - EN high, the divider switches on and the comparator's tail keeper turns on
    * - 2.5 us
      - fall 2
-     - FIRE high: RST low, TAILB low, the comparator integrates and regenerates
+     - FIRE high, RST released and TAILB low, so the comparator integrates and regenerates
    * - 2.5 us + t_dec
      - self-timed
-     - SR latch set, TAILB high, pair off; RST then clears OP and ON
+     - DEC latched, TAILB high and the pair off, then RST clears OP and ON
    * - 3.0 us
      - rise 3
-     - DEC sampled, FLAG = majority(history, DEC), EN and FIRE low
+     - DEC voted into FLAG with the two previous decisions, EN and FIRE low
    * - 3.5 us
      - fall 3
      - DONE high
 
-A trim code k places the falling threshold at 2.90 V + (k - 8) x 17.2 mV before offset. The code is chosen once
-at 27 C and 1.2 V from the untrimmed threshold at code 8.
+The timing diagram below shows one sample. CLK runs for five cycles around it.
 
-4. Blocks
----------
+::
 
-Each block is one hand-written SPICE subcircuit in circuit/, with the reason for each size beside the device.
-The main sizes are given in the table below.
+    us                 0         1         2    2.5  3    3.5  4
+    CLK      __________/````\____/````\____/````\____/````\____/````
+    START    _____/`````````\_______________________________________
+    EN       __________/`````````````````````````````\______________
+    FIRE     ___________________________________/````\______________
+    DEC      ===================================X===================
+    FLAG     ========================================X==============
+    DONE     ``````````\__________________________________/`````````
 
-.. list-table::
-   :header-rows: 1
+A trim code k moves the falling threshold by about 17 mV a code, so that codes 0 to 15 cover 2.77 to 3.02 V
+at the typical corner before offset. The code is chosen once at 27 C and 1.2 V from the untrimmed threshold at
+code 8.
 
-   * - Cell
-     - Contents
-   * - rm_divider
-     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um, both gated so that they stay off with VDDA
-       lost, and an sg13_hv NMOS 0.15/2 um that holds the node between them at the level shifter's low stop
-       while the divider is off; rhigh 0.5 um wide, Ra in eight sections, 15 trim steps, Rb in three
-       sections, Rh; about 5.5 Mohm
-   * - rm_lshift
-     - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
-       leg with NMOS cascodes (two in series on the GN leg), sg13_hv NMOS pull-downs 1/1.2 um, MOS guard
-       capacitors to VRAIL (2/2 um on GN, 1/1 um on GNB), 10 fF MIM bootstrap from each diode drain to its
-       cascode source; a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when
-       VDDA is lost; powers up with GN high
-   * - rm_trimmux (drawn)
-     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um), TRIM0 at the leaves, the
-       two gates of each pair sharing their output diffusions; 26.60 x 21.63 um
-   * - rm_hyst (drawn)
-     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS; 7.42 x 6.65 um
-   * - rm_refin
-     - the divider's rhigh sections with both ends on VREF and a replica of the mux path at code 8, with the
-       drawn mux's extracted capacitance as estimates on each node
-   * - rm_comparator (drawn)
-     - input PMOS 8/0.3 um, four fingers with inner shared sources and a dummy at each end, one n-well each;
-       30 fF MIM on each input; tail switch 0.6/0.8 um; keeper 0.15/80 um; cross-coupled NMOS 1/0.5 um; reset
-       NMOS 0.3/0.13 um; 84.31 x 14.74 um
-   * - rm_latch (drawn)
-     - output inverters with a threshold near 0.44 V, NAND SR latch, a tail cut that waits until the SR latch
-       holds the decision, RST return through a kit delay cell; 30.34 x 6.02 um
-   * - rm_seq
-     - SystemVerilog sequencer synthesised by Yosys to 33 kit cells (382 transistors)
+8. Results
+----------
 
-The comparator, the latch, the trim mux and the hysteresis switch are drawn, each by one KLayout script in
-layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
-configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
-and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
-figures from the clean-clone CI runs of commits 0d30379, 2d993d9 and 9e2f77a, which gave the same figures; the
-wiring figure is the extraction's total.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Area
-     - Wiring
-     - DRC, LVS
-     - Own row
-     - Typical
-     - Slow
-     - Fast
-   * - rm_comparator
-     - 1243 um2
-     - 38.0 fF
-     - clean, match
-     - FIRE to DEC at 24 mV, at most 50 ns
-     - 3.42 ns
-     - 14.71 ns
-     - 2.19 ns
-   * - rm_latch
-     - 183 um2
-     - 36.5 fF
-     - clean, match
-     - FIRE to the tail cut, at most 50 ns
-     - 3.76 ns
-     - 16.46 ns
-     - 2.43 ns
-   * - rm_trimmux
-     - 575 um2
-     - 73.5 fF
-     - clean, match
-     - tap settling 2.5 us after EN, at most 200 uV
-     - 16.2 uV
-     - 114.8 uV
-     - 20.7 uV
-   * - rm_hyst
-     - 49 um2
-     - 2.7 fF
-     - clean, match
-     - closed switch against Rh, at most 2%
-     - 0.29%
-     - 0.23%
-     - 0.48%
-
-The extraction leaves out the n-well to substrate junction, so each comparator input carries a labelled
-estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The planted fault that draws
-the two input wells as one is caught by LVS. The project's own script, layout/rules.py, measures LU.b and the
-wide-line spacing on every drawn block in CI (`make rules`): the largest distance from N+ to a substrate tie
-is 2.13 um (trim mux), the closest Metal1 beside a wide line is 0.35 um (comparator), and no block
-has a wide line on Metal2 or above.
-
-.. image:: layout_rm_comparator.png
-.. image:: layout_rm_latch.png
-.. image:: layout_rm_trimmux.png
-.. image:: layout_rm_hyst.png
-
-5. Characteristics
-------------------
-
-The figures below come from `.ci/run` on a clean clone of commit 9e2f77a (8 cores, empty HOME, 1573 s), each
-at the configuration's tolerances and on its first run: all 89 command runs of the whole monitor's
-configuration got through on their first run. The comparator, the latch, the trim mux and the hysteresis
-switch are simulated from their extraction, the divider, level shifter and reference replica from their
-schematics, and the sequencer in the whole-monitor benches as kit cells. Typical is tt, 1.2 V, 27 C and a
-3.3 V rail; slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail; fast is ff, 1.32 V, 105 C, bcs passives
-and a 3.6 V rail.
+The table below holds the figures of every row of the specification and of the project's own rows, from
+`.ci/run` on a clean clone of commit ea591d4 (8 cores, empty HOME, 1653 s), each at the configuration's
+tolerances and on its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical
+passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V,
+105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +327,12 @@ and a 3.6 V rail.
      - 0
      - 0
      - 0
+   * - model_agree
+     - model less transistors, untrimmed threshold
+     - at most 10 mV
+     - 7.08 mV
+     - not run
+     - not run
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
@@ -313,75 +351,303 @@ and a 3.6 V rail.
      - 2.9931 V
      - 2.9949 V
      - 3.0089 V
-   * - oxide (own)
-     - largest gate-source or gate-drain voltage of any sg13_hv device, VDDA lost at the end
-     - at most 3.0 V
-     - 2.357 V
-     - 1.745 V
-     - 2.765 V
-   * - drain (own)
-     - largest drain-source voltage of any sg13_hv device, VDDA lost at the end
-     - at most 3.0 V
-     - 2.392 V
-     - 2.292 V
-     - 2.765 V
-   * - rail_first (own)
-     - I(VRAIL) after the rail rises with VDDA at 0 V
-     - at most 10 nA
-     - 0.0535 nA
-     - 0.0463 nA
-     - 0.228 nA
-   * - vdda_lost (own)
-     - I(VRAIL) after VDDA is lost while EN is high
-     - at most 10 nA
-     - 0.0597 nA
-     - 0.0457 nA
-     - 0.223 nA
+   * - trim_range (own)
+     - untrimmed threshold that the model predicts
+     - 2.78 to 3.02 V
+     - 2.9000 V
+     - 2.9009 V
+     - 2.9001 V
 
-The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16 nA on VRAIL. The trim code is
-8 at every corner in the trim bench; the hysteresis bench, which searches the untrimmed threshold on its own,
-chose 9 at the fast corner, where the untrimmed threshold lies about 1 mV from the boundary between two codes.
-The wake bench's earliest correct FIRE after EN, its margin for tap settling, is 1133 ns at the typical corner,
-1680 ns at the slow and 664 ns at the fast one. The kick bench splits its figure into the common-mode step of
-TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and 43.85 mV at typical, slow and fast), TAP less
-REFI where the comparator's outputs first part by 0.1 V (-4.92, -4.30 and -4.86 mV) and the peak of TAP after
-that point (34.29, 16.57 and 36.10 mV). The sequencer's own testbench gives 0 failures and 0 unknown outputs
-(Icarus, RTL); its timing through the kit's flow is not run yet.
+The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16 nA on VRAIL. The trim code
+is 8 at every corner in the trim bench. The wake bench's earliest correct FIRE after EN, its margin for tap
+settling, is 1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one. The kick bench
+splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and
+43.85 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V (-4.92,
+-4.30 and -4.86 mV) and the peak of TAP after that point (34.29, 16.57 and 36.10 mV). The model_agree and
+trim_range figures come from `signoff sim signoff/rousemon.toml model` at each corner on the working tree
+before commit, since the model was built after that CI run.
 
-The two plots are from an earlier CI run, of commit f76fc0e, before any block was drawn: the whole monitor
-through the function bench at the fast corner (monitor_fast.png), and the spread of the untrimmed offset over
-its 30 mismatch samples at the typical corner (offset_typ.png). doc/plots.py draws both.
+The four plots below are drawn by doc/plots.py. The threshold after the 27 C trim over three supplies and five
+temperatures (tempco.png) and the decision time against tap overdrive (overdrive.png) come from `make curves`,
+extracted, on the working tree before commit. The trip sequence of the whole monitor at the typical corner
+(trip_typ.png) comes from `make`, extracted, on the same tree. The spread of the untrimmed offset over its 30
+mismatch samples at the typical corner (offset_typ.png) comes from the CI run of ea591d4. Over the 15 points
+of the sweep the worst threshold error is 7.9, 6.4 and 9.4 mV at typical, slow and fast, and the threshold
+moves by at most 2.0 mV over supply and temperature at any process corner. The slowest decision, at 0.1 mV
+of tap overdrive at the slow corner, takes 24.5 ns.
 
-.. image:: monitor_fast.png
+.. image:: tempco.png
+.. image:: trip_typ.png
+.. image:: overdrive.png
 .. image:: offset_typ.png
 
-6. Verification
----------------
+9. Model
+--------
+
+The model in model/rousemon_model.py predicts the rail threshold from the balance of the comparator at FIRE,
+
+    r(k) s_tap V_fall = V_REFI s_ref + V_os,
+
+where r(k) is the settled tap ratio at code k, s_tap and s_ref the parts of their settled values that the tap
+and REFI have reached at FIRE, and V_os the comparator's offset at the tap. The closed hysteresis switch gives
+the release threshold in the same way. The spread at the tap is the input pair's mismatch over the bulk gain
+and the load pair's mismatch over the integration gain, with the noise added in power. The model bench
+(benches/model.py) takes every parameter from block simulations at the same corner, the divider's ratios and
+settling from the core with FIRE held low, the offset from a search of the comparator between two divider
+replicas, the devices' gm/Id at the comparator's balanced point and the kit's mismatch constants. The noise
+comes from .noise on the comparator at that point, integrated up to 1/(2 t_dec). ngspice has no periodic noise
+analysis and its devices are silent in transient, so the noise figure is an estimate.
+
+The table below gives the model beside the transistors (`signoff sim signoff/rousemon.toml model` at each
+corner on the working tree before commit, for the model, and the CI run of ea591d4 for the transistors, both
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Typical
+     - Slow
+     - Fast
+   * - untrimmed threshold
+     - model
+     - 2.9000 V
+     - 2.9009 V
+     - 2.9001 V
+   * - untrimmed threshold
+     - transistors, trim bench
+     - 2.8935 V
+     - 2.8945 V
+     - 2.8915 V
+   * - release at the trimmed code
+     - model
+     - 3.0000 V
+     - 3.0010 V
+     - 2.9996 V
+   * - release at the trimmed code
+     - transistors, hyst bench
+     - 2.9931 V
+     - 2.9949 V
+     - 3.0089 V
+   * - trim step about code 8
+     - model
+     - 17.18 mV
+     - 17.05 mV
+     - 17.39 mV
+   * - tap settling left at FIRE
+     - model
+     - 0.4 uV
+     - 62.5 uV
+     - below 0.1 uV
+   * - comparator offset between replicas
+     - model bench
+     - -0.031 mV
+     - 0.031 mV
+     - -0.031 mV
+   * - offset sigma at the tap
+     - model
+     - 1.84 mV
+     - 1.74 mV
+     - 2.02 mV
+   * - offset sigma at the tap
+     - transistors, offset bench
+     - 2.81 mV
+     - not run
+     - not run
+   * - noise at the tap, estimate
+     - model bench
+     - 221 uV
+     - 178 uV
+     - 250 uV
+   * - three sigma at the rail
+     - model
+     - 22.9 mV
+     - 21.6 mV
+     - 25.1 mV
+
+The model stands 6 to 9 mV above the transistors at every corner. Its offset search drives both comparator
+inputs from the same replica network, so it holds no difference between the divider's and the replica's
+response at FIRE. Its sigma leaves out the divider's resistor mismatch, the mux and the latch, and it is 35%
+below the 30 transistor samples at the typical corner.
+
+10. Sequencer
+-------------
+
+The sequencer (rtl/rm_seq.sv) is synthesised by Yosys to 33 kit cells for the whole-monitor benches, and goes
+through the kit's stock OpenROAD flow by flow/seq_flow.sh, at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty with a 5% derate. The table below gives its figures (`signoff sim signoff/rousemon.toml seq_flow
+--corner typ` on the working tree before commit, routed design with the flow's parasitics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+   * - logic_bench
+     - failed checks of the self-checking bench, RTL and gate netlist (Icarus)
+     - 0
+     - 0
+   * - logic_reset
+     - outputs unknown after reset, RTL and gate netlist
+     - 0
+     - 0
+   * - logic_route
+     - routing DRC and antenna violations
+     - 0
+     - 0
+   * - logic_setup
+     - worst setup slack, slow and fast
+     - at least 0
+     - 299.10 ns
+   * - logic_hold
+     - worst hold slack, slow and fast
+     - at least 0
+     - 0.084 ns
+   * - logic_derate
+     - derate applied
+     - at least 5%
+     - 5%
+   * - logic_power (stretch)
+     - average power at 10 kHz, typical Liberty
+     - reported
+     - 55.6 nW
+
+The power is an upper bound, since every flop output is given two transitions a sample. About 9.7 nW of it is
+leakage. The analog blocks take 34.51 nA, which is 13.6 nW from VDDA at 1.2 V and 76.4 nW from the rail at
+3.3 V.
+
+rtl/rousemon_model.sv is a behavioural model of the whole IP for a chip's own simulation. It has the IP's
+ports with VRAIL, VREF and the supplies as reals, holds the real sequencer, and decides at FIRE on the rail
+against the trim law and hysteresis of the typical corner (untrimmed 2.8935 V, 17.18 mV a code, 99.7 mV). Its
+self-checking bench (tb/rousemon_model_tb.sv) makes 62787 checks in Icarus with no failure and no unknown
+(`tb/run_tb.sh model rtl`).
+
+11. Blocks and layout
+---------------------
+
+Each block is one hand-written SPICE subcircuit in circuit/, with the reason for each size beside the device.
+The divider's string is one subcircuit, rm_string, which the divider and the reference replica both use. The
+main sizes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - rm_string
+     - rhigh 0.5 um wide, Ra in eight sections of 158.46 um, 15 trim steps of 2.33 um, Rb in three sections of
+       124.97 um and Rh of 17.785 um, about 5.5 Mohm
+   * - rm_divider
+     - sg13_hv PMOS switch 6/0.5 um and a cascode PMOS 6/0.5 um, both gated so that they stay off with VDDA
+       lost, an sg13_hv NMOS 0.15/2 um that holds the node between them at the level shifter's low stop while
+       the divider is off, and the string
+   * - rm_lshift
+     - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
+       leg with NMOS cascodes (two in series on the GN leg), sg13_hv NMOS pull-downs 1/1.2 um, MOS guard
+       capacitors to VRAIL (2/2 um on GN, 1/1 um on GNB), a 10 fF MIM bootstrap from each diode drain to its
+       cascode source, and a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when
+       VDDA is lost
+   * - rm_trimmux (drawn)
+     - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um) with TRIM0 at the leaves,
+       the two gates of each pair sharing their output diffusions, 26.60 x 21.63 um
+   * - rm_hyst (drawn)
+     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS, 7.42 x 6.65 um
+   * - rm_refin
+     - the string with both ends on VREF and a replica of the mux path at code 8, with the drawn mux's
+       extracted capacitance as estimates on each node
+   * - rm_comparator (drawn)
+     - input PMOS 8/0.3 um in four fingers with inner shared sources and a dummy at each end, one n-well each,
+       30 fF MIM on each input, tail switch 0.6/0.8 um, keeper 0.15/80 um, cross-coupled NMOS 1/0.5 um and
+       reset NMOS 0.3/0.13 um, 84.31 x 14.74 um
+   * - rm_latch (drawn)
+     - output inverters with a threshold near 0.44 V, NAND SR latch, a tail cut that waits until the SR latch
+       holds the decision, and RST return through a kit delay cell, 30.34 x 6.02 um
+   * - rm_seq
+     - SystemVerilog sequencer synthesised by Yosys to 33 kit cells (382 transistors)
+
+The comparator, the latch, the trim mux and the hysteresis switch are drawn, each by one KLayout script in
+layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
+configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
+and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
+figures from the CI run of ea591d4. The wiring figure is the extraction's total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Wiring
+     - DRC, LVS
+     - Own row
+     - Typical
+     - Slow
+     - Fast
+   * - rm_comparator
+     - 1243 um2
+     - 38.0 fF
+     - clean, match
+     - FIRE to DEC at 24 mV, at most 50 ns
+     - 3.42 ns
+     - 14.71 ns
+     - 2.19 ns
+   * - rm_latch
+     - 183 um2
+     - 36.5 fF
+     - clean, match
+     - FIRE to the tail cut, at most 50 ns
+     - 3.76 ns
+     - 16.46 ns
+     - 2.43 ns
+   * - rm_trimmux
+     - 575 um2
+     - 73.5 fF
+     - clean, match
+     - tap settling 2.5 us after EN, at most 200 uV
+     - 16.2 uV
+     - 114.8 uV
+     - 20.7 uV
+   * - rm_hyst
+     - 49 um2
+     - 2.7 fF
+     - clean, match
+     - closed switch against Rh, at most 2%
+     - 0.29%
+     - 0.23%
+     - 0.48%
+
+The extraction leaves out the n-well to substrate junction, so each comparator input carries a labelled
+estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The project's own script,
+layout/rules.py, measures LU.b and the wide-line spacing on every drawn block in CI (`make rules`). The largest
+distance from N+ to a substrate tie is 2.13 um (trim mux), the closest Metal1 beside a wide line is 0.35 um
+(comparator), and no block has a wide line on Metal2 or above.
+
+.. image:: layout_rm_comparator.png
+.. image:: layout_rm_latch.png
+.. image:: layout_rm_trimmux.png
+.. image:: layout_rm_hyst.png
+
+12. Verification
+----------------
 
 Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the
-three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. The rows that are not met
-and the parts that are not built stand in signoff/pending, which CI prints. The main open items are listed
-below.
+three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. CI runs it with every
+drawn block's own configuration and prints signoff/pending, which holds the one row not met, the stretch row
+kickback. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is about
+40 mV.
 
-- On the drawn core the decision-time row is met at the slow corner (21.95 ns, extracted, clean-clone CI run
-  of 9e2f77a), with little margin: in hand runs of the decide deck with the drawn comparator and the latch's
-  schematic, the comparator sat balanced at 1 mV of tap overdrive and gave no decision (design notes,
-  item 1.9).
-- Runs stopped with "timestep too small" during comparator decisions, where the kit's PSP103 returned NaN at
-  a runaway Newton iterate (design notes, item 4.18). A step limit from every FIRE (items 4.20 and 4.24)
-  removed them: in the same CI run every one of the 89 command runs got through on its first run.
-- The Python model, its row model_agree and the fault of a mis-sized Rb are not built.
-- The sequencer has not been through the kit's OpenROAD flow, so its route, slack and power rows are open.
-- Kickback, a stretch row, is far above 1 mV.
-- CI took 26 minutes (1573 s) on 8 cores, within the 30 minutes aimed at. Runs of the same benches on this
-  machine varied by more than 10% (design notes, items 4.22 and 4.24).
+Four faults are planted as patches, each applied by signoff to a copy of the project in CI. The hysteresis
+switch driven from the wrong phase must fail the hysteresis row, a one-of-three vote in the sequencer the
+sequencer's testbench, the comparator's two input wells drawn as one LVS, and an Rb drawn 112.97 um long
+instead of 124.97 um the model's trim_range row. In the CI run of ea591d4 the first three were caught (the
+hysteresis row read -93.2, -91.8 and -92.2 mV, the testbench counted 3124 failed checks, and LVS reported that
+INP and INN are shorted). On a patched copy outside CI the mis-sized Rb put the model's untrimmed threshold at
+3.1117 V at the typical corner, against 2.78 to 3.02 V, and failed the threshold row with 49.9, 53.9 and
+45.9 mV at typical, slow and fast. CI does not rerun the trim bench for it, because three such runs would
+take CI past 30 minutes (design notes, items 7.5 and 7.6).
 
-Three faults are planted as patches, each applied by signoff to a copy of the project in CI: the hysteresis
-switch driven from the wrong phase, which the hysteresis row must catch, a one-of-three vote in the sequencer,
-which the sequencer's testbench must catch, and the comparator's two input wells drawn as one, which LVS must
-catch. In the clean-clone CI run of commit 9e2f77a all three were caught: the hysteresis row read -93.2, -91.8
-and -92.2 mV at typical, slow and fast, the testbench counted 3124 failed checks, and LVS reported "the ports
-INP and INN are shorted".
-
-The measurement code (searches, flag scoring, log parsing, the request and mux-table generators and the
-netlist writer) has its own pytest cases in tests/.
+The measurement code (searches, flag scoring, log parsing, the model and the model bench's readers, the flow
+bench's report readers, the request and mux-table generators and the netlist writer) has its own pytest cases
+in tests/. The corner crossings outside CI run with `make crossings` (design notes, section 5).

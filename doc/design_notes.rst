@@ -8,7 +8,8 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 to 4.24 and section 6, each naming its run). None is from the model. The comparator's figures before item 1.7
+(items 1.8, 1.9, 4.17 to 4.25 and sections 6 and 7, each naming its run). Section 7 holds the only
+figures from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
 1. Comparator
@@ -175,6 +176,26 @@ come from its own development decks with an rhigh stand-in for the divider.
 3.3 Unknown pin directions
    Yosys's check reported outputs without drivers because it did not know the kit cells' pin directions. The
    script reads the typical Liberty with read_liberty -lib first.
+
+3.4 Time parameters read as zero
+   Icarus 13 read a time literal in a parameter port list (20ns) as 0, so the behavioural model of the monitor
+   decided at FIRE with no delay. Its times are now plain reals in ns.
+
+3.5 Power grid of a small core
+   The first floorplan of the sequencer in the kit's OpenROAD flow, a 40 um core, stopped in the platform's
+   power grid with PDN-0185, because its TopMetal1 stripes did not fit. The core is now 60 um in a 95 um die,
+   which keeps the platform's 17.5 um margin for the rings.
+
+3.6 Flop activity in the power figure
+   OpenSTA's own estimate gave EN 9.3e5 transitions per second against about 2e4 in use, since it knows
+   nothing of the gated clock. The power script sets every flop output and input to 0.4 transitions per
+   20 us, the period that has the same average clock rate as five cycles in each 100 us sample, and the clock
+   is declared at that period because OpenSTA refuses an activity on a clock port. FLAG and the vote history
+   change less often, so the figure is an upper bound.
+
+3.7 A report cut short
+   A timing report that ends inside a path simply loses that path's slack line. The flow bench counts the
+   paths and the slack lines of each report and fails where they differ.
 
 4. Benches
 ----------
@@ -527,6 +548,13 @@ come from its own development decks with an rhigh stand-in for the divider.
    The sum of all runs is 11012 s: the whole-circuit benches 6069 s (monitor 731, 1030 and 743 s at typ,
    slow and fast), the trim bench 2844 s and the other sample searches 1780 s.
 
+4.25 Sample timing in three places
+   The sample timing was written out in the sample deck and its search script, in the request generator and
+   in the flag scorer, so a change in one would have left the others reading the wrong edge. It now lives in
+   benches/timing.spice alone, which the decks include and benches/timing.py reads for the scripts. The
+   request file typed out from it is unchanged, and the divider's string became one subcircuit, rm_string,
+   which the divider and the reference replica both instantiate.
+
 5. Corner crossings
 -------------------
 
@@ -592,4 +620,50 @@ come from its own development decks with an rhigh stand-in for the divider.
    the fault's build command redraws the block in the copy; the hysteresis row then reads -92.5, -92.5 and
    -91.5 mV at typical, slow and fast (`signoff run signoff/rousemon.toml --only faults`, stopped after the
    fault's own runs, before its verdict).
+
+7. Model
+--------
+
+7.1 Input device length read from a comment
+   The model bench read the comparator's input device as 8/0.13 um, because the length it found last on the
+   device's line was in the comment beside it ("3x the current of l=0.13u at slow"). The mismatch sigma came
+   out 2.65 mV instead of 1.83 mV at the typical corner. The reader now drops the comment first, and a test
+   reads the comparator's own schematic.
+
+7.2 DEC powered up high at the slow corner
+   The decision time for the noise bandwidth was measured from FIRE to the rise of DEC. At the slow corner
+   the latch powered up with DEC already high, so the rise never came and the bench failed. The delay now
+   runs to the winning output, ON, which reset holds low until FIRE.
+
+7.3 Offset sigma of the model
+   Worked by hand from the device deck's currents at the typical corner, the input pair's threshold mismatch
+   alone, over the bulk gain of 1.23, gave 1.6 mV at the tap, against 2.81 mV from 30 mismatch samples of the
+   transistors. With the load pair referred by its transconductance at the balanced point it gave 4.5 mV, too
+   much, because the load pair only starts to conduct when the outputs reach its threshold. The model divides
+   the load's mismatch by the integration gain instead, (gm/Id) of the pair times the bulk gain times the
+   outputs' level at that point, 9.7 at the typical corner, and the model bench gives 1.83 mV. The divider's
+   resistor mismatch, the mux and the latch are not in the model.
+
+7.4 The model's residual against the transistors
+   At the typical corner the model puts the untrimmed threshold at 2.9000 V and the transistors, searched in
+   the same bench, at 2.8929 V (agree_mv 7.08, `signoff sim signoff/rousemon.toml model --corner typ`, drawn
+   blocks extracted). The replica search that gives the model its offset drives both inputs from the same
+   network, so it holds no difference between the divider's and the replica's response to the comparator at
+   FIRE. Whether that difference is the whole of the 1.7 mV at the tap was not separated.
+
+7.5 Planted Rb fault within the trim's reach
+   The first planted fault drew Rb's three sections 114.97 um long instead of 124.97 um. On a patched copy the
+   untrimmed threshold rose to 3.0675 V at the slow corner, and code 0 brought it back to 2.918 to 2.920 V, so
+   the threshold row still passed with 19.9 mV (`signoff sim signoff/rousemon.toml trim --corner slow
+   --samples 0` on the copy). The patch now draws them 112.97 um long. On a patched copy the same runs give an
+   untrimmed threshold of 3.1045, 3.1055 and 3.1025 V at typical, slow and fast, code 0, and a threshold error
+   of 49.9, 53.9 and 45.9 mV, so the threshold row fails at every corner. The model bench on the copy at the
+   typical corner predicts 3.1117 V, outside trim_range, while model_agree still passes with 7.83 mV.
+
+7.6 Threshold catch of the Rb fault outside CI
+   A fault entry reruns its row at every corner. With the mis-sized Rb the trim bench took 55 to 57
+   transients at each corner instead of about 21, because its search window has to move three times, and the
+   slow run alone took 214 s while other runs shared the machine. Three of them in the faults stage would have
+   pushed CI past 30 minutes, so CI plants the fault against trim_range alone, and the threshold catch stands
+   on the runs of item 7.5.
 

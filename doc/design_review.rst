@@ -103,7 +103,10 @@ of a clean-clone CI run and reran single decks.
      - A mis-sized Rb moves the model and the transistors together, so the model's agreement cannot catch it.
      - low
      - The fault is caught by the threshold row and by a row on the model's predicted untrimmed threshold.
-     - Not built yet: the model and this fault stand in the open items.
+     - The planted fault rb_missized (Rb sections 112.97 um instead of 124.97 um, which moves the
+       untrimmed threshold about 210 mV up) with fails on trim_range, the model's row on its predicted
+       untrimmed threshold (2.78 to 3.02 V), in CI. The threshold row's catch (49.9, 53.9 and 45.9 mV at
+       typical, slow and fast) is a run outside CI on a patched copy (design notes, items 7.5 and 7.6).
    * - S1
      - The trim bench bisected each point inside a fixed 32 mV window, so a threshold that drifted beyond the
        window was reported at the window's edge and the threshold rows could not fail.

@@ -2,11 +2,6 @@
 # -----------------------------------------------------------------------------
 # spice_netlist.py  SPICE subcircuit from a mapped Yosys netlist
 # -----------------------------------------------------------------------------
-"""Write a Yosys JSON netlist of sg13g2 cells as one SPICE subcircuit.
-
-Cell ports follow the .subckt lines of the kit's SPICE library. Only instances
-are written: the kit's models and cell bodies come from the simulator's setup.
-"""
 
 import argparse
 import json
@@ -154,7 +149,7 @@ def write_subckt(design, top, kit, tool, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Yosys JSON netlist of sg13g2 cells to one SPICE subcircuit")
     parser.add_argument("json", help="Yosys write_json output")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="rm_seq")

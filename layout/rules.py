@@ -2,18 +2,6 @@
 # ------------------------------------------------------------------------------
 # rules.py  latch-up tie distance and wide-line spacing
 # ------------------------------------------------------------------------------
-"""Measures two of the kit's rules on a drawn block and prints the worst case of each:
-
-  lub_worst_um      largest distance from any part of an N+ area outside a well to a substrate tie (LU.b, 20 um)
-  space_m1_wide_um  smallest space beside a Metal1 line wider than 0.3 um over a run above 1 um (0.22 um)
-  space_mx_wide_um  the same on Metal2 to Metal5 beside lines wider than 0.39 um (0.24 um)
-  space_mx_huge_um  the same where width and run pass 10 um (0.6 um)
-  space_tm2_wide_um the same on TopMetal2 beside lines wider than 5 um over a run above 50 um (5 um)
-
-A rule with nothing to judge prints its search distance, and says so on a line of its own.
-
-    python3 layout/rules.py build/layout/rm_comparator.gds [CELL]
-"""
 
 import argparse
 import math
@@ -182,7 +170,13 @@ def failures(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        description="LU.b and wide-line spacing of a drawn block, the worst case of each",
+        epilog="Figures: lub_worst_um (N+ outside a well to a substrate tie, 20 um), space_m1_wide_um (Metal1 "
+               "beside lines wider than 0.3 um over a run above 1 um, 0.22 um), space_mx_wide_um (Metal2 to 5, "
+               "wider than 0.39 um, 0.24 um), space_mx_huge_um (width and run past 10 um, 0.6 um) and "
+               "space_tm2_wide_um (TopMetal2, wider than 5 um over 50 um, 5 um). A rule with nothing to judge "
+               "prints its search distance, and says so on a line of its own.")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
     arguments = parser.parse_args(argv)

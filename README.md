@@ -22,15 +22,13 @@ average.
 ## Results
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a
-clean clone of commit 9e2f77a, 8 cores and an empty HOME, which took 26 minutes (1573 s). The comparator, the
-latch, the trim mux and the hysteresis switch are drawn and simulated from their extraction; the divider,
-level shifter and reference replica are schematics, and the whole-circuit benches hold the sequencer as the
-kit's standard cells. Every figure comes from a run at the configuration's tolerances, and every one of the
-89 command runs got through on its first run. The run ended SIGNOFF OPEN for the whole monitor, with only the
-items of signoff/pending failing (the model and the sequencer's flow, not built yet), and SIGNOFF PASS for
-each of the four drawn blocks; all three planted faults were caught. The slow and fast corners are in
-section 5 of doc/datasheet.rst. CI stays within the 30 minutes aimed at (sections 4.22 and 4.24 of
-doc/design_notes.rst).
+clean clone of commit ea591d4, 8 cores and an empty HOME, which took 28 minutes (1653 s), except the model's
+rows and the sequencer's flow, which were built after it and come from `signoff sim` runs of their benches on
+the working tree before commit. The comparator, the latch, the trim mux and the hysteresis switch are drawn
+and simulated from their extraction, the divider, level shifter and reference replica are schematics, and the
+whole-circuit benches hold the sequencer as the kit's standard cells. Every figure comes from a run at the
+configuration's tolerances, on its first run. The slow and fast corners, the model beside the transistors and
+the sequencer's figures are in sections 8 to 10 of doc/datasheet.rst.
 
 | Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
@@ -43,20 +41,29 @@ doc/design_notes.rst).
 | offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.81 mV | offset |
 | current | VDDA and VRAIL average | at most 60 nA | 34.51 nA | power |
 | function_typ | samples in error | 0 | 0 | monitor |
+| model_agree | model less transistors, untrimmed threshold | at most 10 mV | 7.08 mV | model |
+| logic_bench, logic_reset | failed checks, unknown outputs, RTL and gates | 0 | 0, 0 | seq_tb |
+| logic_route | routing violations | 0 | 0 | seq_flow |
+| logic_setup, logic_hold | worst slack, slow and fast, 5% derate | at least 0 | 299.10 ns, 0.084 ns | seq_flow |
+| logic_power (reported) | sequencer power at 10 kHz | none | 55.6 nW | seq_flow |
 | kickback (stretch) | peak at TAP | at most 1 mV | 41.11 mV | kick |
 | hysteresis (own) | release less fall | 90 to 110 mV | 99.7 mV | hyst |
+| trim_range (own) | untrimmed threshold of the model | 2.78 to 3.02 V | 2.9000 V | model |
 | oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.357 V | stress |
 | vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.060 nA | start |
 
 ## Use
 
 The tools on the machine image are required: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with its
-Python module, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff's last
-line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands in
-signoff/pending.
+Python module, OpenROAD with its flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off command. signoff's last line decides: only `SIGNOFF PASS` is signed off, and
+`SIGNOFF OPEN` means that every failure stands in signoff/pending. The plots need matplotlib
+(`python3 -m pip install matplotlib==3.9.2`).
 
-The main job builds the sequencer's transistor netlist from its RTL and the GDS of the four drawn blocks
-(build/layout/):
+The main job simulates the whole monitor at the typical corner, drawn blocks extracted, on a rail that falls
+from 3.3 to 2.75 V through 2.90 V and recovers to 3.15 V over 30 samples. It prints FLAG sample by sample
+beside the rail at FIRE and draws the trip sequence in build/monitor/trip_typ.png. It takes about 15 minutes
+on one core.
 
     make
 
@@ -66,22 +73,27 @@ and the open items:
 
     make check
 
-The corner crossings that CI leaves out (section 5 of doc/design_notes.rst) run with `make crossings`.
+`make all` builds the sequencer's transistor netlist and the GDS of the four drawn blocks. `make curves`
+sweeps the threshold over supply and temperature and the decision time over overdrive for the datasheet's
+plots, and `make crossings` runs the corner crossings that CI leaves out (section 5 of doc/design_notes.rst).
 `make rules` runs layout/rules.py, which measures the latch-up tie distance and the wide-line spacing of every
-drawn block's GDS (CI runs it), and `make pictures` redraws the layout pictures in doc/.
+drawn block's GDS (CI runs it), and `make pictures` redraws the layout pictures in doc/. `make model-tb` runs
+the behavioural model's testbench, and `make seq-tb-both` the sequencer's at RTL and on its gates.
 
 CI runs `.ci/run`, which installs pytest (and KLayout's Python module where it is missing), checks that
-ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen and signoff are present, and calls `make check`.
+ngspice, Yosys, OpenROAD, Icarus Verilog, KLayout, Magic, Netgen and signoff are present, and calls
+`make check`.
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, rousemon_core.spice and rousemon.spice above them |
-| rtl/, tb/ | the sequencer and its self-checking testbench |
-| flow/ | synthesis script and the writer of the sequencer's SPICE netlist |
+| model/ | the Python model of the trip point and its spread |
+| rtl/, tb/ | the sequencer, the behavioural model of the whole monitor, and their self-checking testbenches |
+| flow/ | synthesis script, the writer of the sequencer's SPICE netlist, and the sequencer's run through the kit's OpenROAD flow |
 | benches/ | ngspice decks, the runner shared by the command benches, the sample searches and the flag scoring |
 | layout/ | one KLayout script a drawn block, and the project's own check of two of the kit's rules |
-| signoff/ | the whole monitor's configuration, one configuration a drawn block, the copied limits, the open items, and crossings/ for the crossings outside CI |
+| signoff/ | the whole monitor's configuration, one configuration a drawn block, the copied limits, the open items, and crossings/ and curves/ for the runs outside CI |
 | tests/ | pytest cases of the measurement code, test inputs and planted faults |
 | doc/ | datasheet, design review, design notes, and the scripts that draw its pictures |
