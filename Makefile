@@ -95,7 +95,7 @@ check: test rules signoff
 # datasheet curves, run by hand outside CI
 curves: all
 	@rm -rf build/curves
-	signoff sim signoff/curves/curves.toml tempco overdrive -j $$(nproc) --out build/curves | tee build/curves.log
+	signoff sim signoff/curves/curves.toml tempco overdrive fire -j $$(nproc) --out build/curves | tee build/curves.log
 	$(PYTHON) doc/plots.py tempco build/curves/spec/tempco doc/tempco.png
 	$(PYTHON) doc/plots.py overdrive build/curves/spec/overdrive doc/overdrive.png
 

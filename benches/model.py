@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from measure import MeasureError, halve_threshold, logic_level, read_values  # noqa: E402
 from rousemon_model import CODES, MIDDLE_CODE, Blocks, Device, ModelError, Settling, predict  # noqa: E402
 from runner import ROOT, Session, compose, run_batch  # noqa: E402
-from samples import DECK as SAMPLE_DECK, RAIL_RANGE, RESOLUTION, VREF, Simulator, code_bits  # noqa: E402
+from samples import DECK as SAMPLE_DECK, VREF, Simulator, code_bits  # noqa: E402
 from timing import FIRE, READ  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -37,6 +37,8 @@ LARGEST_STEP = 50e-9
 OFFSET_SPAN = 0.016         # tap search either side of VREF
 OFFSET_RESOLUTION = 0.1e-3
 OVERDRIVE = 1e-3            # decision time for the noise bandwidth
+TRANSISTOR_WINDOW = 0.032   # rail, about the model's untrimmed threshold
+TRANSISTOR_STEPS = 6        # 0.5 mV
 CORNER_OF_AGREEMENT = "typ"
 
 
@@ -255,8 +257,11 @@ def main():
             text = compose(SAMPLE_DECK, header, netlist)
             sample = Session(text, folder, "model_sample")
             sessions.append(sample)
+            # The window is centred on the model's prediction, and moves by its own width where both its
+            # ends agree, so a prediction far off costs transients but never a wrong figure.
             simulator = Simulator(sample, vdd, temp)
-            transistors, _ = halve_threshold(simulator.trips(MIDDLE_CODE), *RAIL_RANGE, RESOLUTION)
+            transistors = simulator.threshold(MIDDLE_CODE, centre=figures["untrimmed_v"], window=TRANSISTOR_WINDOW,
+                                              steps=TRANSISTOR_STEPS)
             print(f"transistor_v = {transistors:.5f}")
             print(f"agree_mv = {1000 * abs(figures['untrimmed_v'] - transistors):.3f}")
         print(f"attempts = {max(session.attempts for session in sessions)}")

@@ -196,25 +196,20 @@ def decide(sim):
     print(f"t_dec_ns = {1e9 * max(times.values()):.3f}")
 
 
+def wake_cases(rail):
+    """(rail of the sample before, rail of the sample judged, wanted decision) 10 mV either side."""
+    return {"below": (rail + 0.010, rail - 0.010, True), "above": (rail - 0.010, rail + 0.010, False)}
+
+
 def wake(sim):
     rail = sim.threshold(8)
-    cases = {"below": (rail + 0.010, rail - 0.010, True), "above": (rail - 0.010, rail + 0.010, False)}
     times = {}
-    for side, (before, level, wanted) in cases.items():
+    for side, (before, level, wanted) in wake_cases(rail).items():
         after_enable, _, decision, _ = sim.edge([before, level])
         times[side] = after_enable if after_enable is not None and decision == wanted else float("inf")
-
-    def wrong(delay):
-        for before, level, wanted in cases.values():
-            if sim.decisions([before, level], fire_delay=delay)[1] != wanted:
-                return True
-        return False
-
-    earliest, _ = find_threshold(wrong, 0.0, FIRE_DELAY, FIRE_STEPS, widenings=0)
     print(f"trip_v = {rail:.5f}")
     for side, value in times.items():
         print(f"t_decide_{side}_ns = {1e9 * value:.3f}" if value != float("inf") else f"t_decide_{side}_ns = 1e9")
-    print(f"fire_min_ns = {1e9 * earliest:.1f}")
     worst = max(times.values())
     print(f"t_decide_ns = {1e9 * worst:.3f}" if worst != float("inf") else "t_decide_ns = 1e9")
 
@@ -248,8 +243,23 @@ def overdrive(sim):
     print(f"t_dec_ns = {1e9 * worst:.3f}")
 
 
+def fire(sim):
+    rail = sim.threshold(8)
+    cases = wake_cases(rail)
+
+    def wrong(delay):
+        for before, level, wanted in cases.values():
+            if sim.decisions([before, level], fire_delay=delay)[1] != wanted:
+                return True
+        return False
+
+    earliest, _ = find_threshold(wrong, 0.0, FIRE_DELAY, FIRE_STEPS, widenings=0)
+    print(f"trip_v = {rail:.5f}")
+    print(f"fire_min_ns = {1e9 * earliest:.1f}")
+
+
 BENCHES = {"trim": trim, "hyst": hyst, "offset": offset, "decide": decide, "wake": wake, "tempco": tempco,
-           "overdrive": overdrive}
+           "overdrive": overdrive, "fire": fire}
 
 
 def main(argv=None):

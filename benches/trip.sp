@@ -36,7 +36,9 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * The steps are parameters, which a second run changes.
 .param tmax = 0.5u
 .param tstep = 100n
-.tran {tstep} 1420u 0 {tmax}
+* The run ends with sample 12, the third from the first below 2.90 V, where the
+* flag is due at the latest.
+.tran {tstep} 1215u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -359,8 +359,8 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - 2.9001 V
 
 The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16 nA on VRAIL. The trim code
-is 8 at every corner in the trim bench. The wake bench's earliest correct FIRE after EN, its margin for tap
-settling, is 1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one. The kick bench
+is 8 at every corner in the trim bench. The earliest correct FIRE after EN, the margin for tap settling, is
+1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one (`make curves`, bench fire). The kick bench
 splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and
 43.85 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V (-4.92,
 -4.30 and -4.86 mV) and the peak of TAP after that point (34.29, 16.57 and 36.10 mV). The model_agree and

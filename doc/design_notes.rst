@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 to 4.25 and sections 6 and 7, each naming its run). Section 7 holds the only
+(items 1.8, 1.9, 4.17 to 4.26 and sections 6 and 7, each naming its run). Section 7 holds the only
 figures from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
@@ -554,6 +554,33 @@ come from its own development decks with an rhigh stand-in for the divider.
    benches/timing.spice alone, which the decks include and benches/timing.py reads for the scripts. The
    request file typed out from it is unchanged, and the divider's string became one subcircuit, rm_string,
    which the divider and the reference replica both instantiate.
+
+4.26 CI over 30 minutes with the model and the flow
+   `.ci/run` on a clean clone of commit 8b790aa, which added the model bench, the sequencer's flow, the
+   behavioural model's bench and the planted Rb fault, passed but took 1896 s (8 cores, empty HOME), over
+   the 30 minutes aimed at. The whole monitor's spec check took 1636 s and its planted faults 240 s, run one
+   fault after another. The runs summed to 12690 s, against 11385 s in the CI run of ea591d4, and 956 s of
+   the rise came from the whole-circuit benches, whose decks had not changed.
+   Five changes took work out, each checked with `signoff sim` on one bench at one corner:
+
+   - The step limit through each decision runs for 17 ns instead of 34 ns at 1.2 V and above, since a
+     decision takes under 6 ns at the typical and fast corners (make curves). A one-sample transient at the typical corner took 2040 Newton
+     iterations instead of 2279, and the 31 trim runs at the typical corner gave the same worst error as in
+     the CI run, each on its first run.
+   - The search for the earliest correct FIRE, which no row reads, moved from the wake bench to
+     `make curves` (bench fire, 16 transients a corner). It gives 1133, 1680 and 664 ns at typical, slow and
+     fast, as before.
+   - The model bench searches the transistor threshold in a 32 mV window about the model's prediction, six
+     transients to 0.5 mV, instead of halving the rail's range in ten.
+   - The trip deck ends with sample 12, the third from the first sample below 2.90 V, instead of
+     sample 14. It still gives 3 samples at the typical corner.
+   - The sequencer's flow runs on one thread, in 56 s instead of 62 s on two, with the same figures.
+
+   Three other changes were tried and not taken. The ripple deck with a 50 ns step limit through each EN
+   window and 0.5 us elsewhere took 24665 points instead of 47322 at the typical corner, but moved TAP less
+   REFI 1 ns before each FIRE by +0.66 mV (by hand with ngspice, copies of the CI run's deck). The KLU solver
+   took the same 2279 iterations in the same time. Running the drawn blocks' configurations at the lowest
+   priority would have starved them into signoff's time-out while the whole monitor fills every core.
 
 5. Corner crossings
 -------------------

@@ -6,7 +6,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/seq_flow
-cores=${SEQ_FLOW_CORES:-2}
+cores=${SEQ_FLOW_CORES:-1}
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 

@@ -177,15 +177,28 @@ class WakeSession(FakeSession):
         return f"step_dec0 = {1.2 * first}\nstep_dec1 = {1.2 * second}\n"
 
 
-def test_wake_finds_the_earliest_correct_fire(capsys):
+def test_wake_times_the_decision(capsys):
     fake = WakeSession(2.9041, 1.13e-6)
     samples.wake(samples.Simulator(fake, 1.2, 27))
     printed = figures(capsys.readouterr().out)
     assert printed["trip_v"] == pytest.approx(2.9041, abs=0.0006)
     assert printed["t_decide_ns"] == pytest.approx(2506, abs=0.5)
+    assert "fire_min_ns" not in printed
+
+
+def test_wake_that_never_settles_gives_no_time(capsys):
+    samples.wake(samples.Simulator(WakeSession(2.9041, 3e-6), 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["t_decide_ns"] == 1e9
+
+
+def test_fire_finds_the_earliest_correct_fire(capsys):
+    fake = WakeSession(2.9041, 1.13e-6)
+    samples.fire(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
     assert 1130 <= printed["fire_min_ns"] <= 1130 + 2500 / 2 ** samples.FIRE_STEPS
 
 
-def test_wake_that_never_settles_fails():
+def test_fire_that_never_settles_fails():
     with pytest.raises(MeasureError, match="no crossing"):
-        samples.wake(samples.Simulator(WakeSession(2.9041, 3e-6), 1.2, 27))
+        samples.fire(samples.Simulator(WakeSession(2.9041, 3e-6), 1.2, 27))

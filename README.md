@@ -75,7 +75,8 @@ and the open items:
 
 `make all` builds the sequencer's transistor netlist and the GDS of the four drawn blocks. `make curves`
 sweeps the threshold over supply and temperature and the decision time over overdrive for the datasheet's
-plots, and `make crossings` runs the corner crossings that CI leaves out (section 5 of doc/design_notes.rst).
+plots and finds the earliest FIRE that still decides rightly, and `make crossings` runs the corner
+crossings that CI leaves out (section 5 of doc/design_notes.rst).
 `make rules` runs layout/rules.py, which measures the latch-up tie distance and the wide-line spacing of every
 drawn block's GDS (CI runs it), and `make pictures` redraws the layout pictures in doc/. `make model-tb` runs
 the behavioural model's testbench, and `make seq-tb-both` the sequencer's at RTL and on its gates.
