@@ -76,17 +76,17 @@ model-tb-gate: build/seq/rm_seq_gl.v
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The drawn blocks' small configurations run one after another on two threads,
-# beside the whole monitor's on every core, since theirs take minutes and its
-# take most of the run; their logs print when all are done, and any failure
-# fails the target.
+# The drawn blocks' small configurations run side by side at the lowest priority
+# beside the whole monitor's, which fills every core until its planted faults,
+# so that their work waits for the cores that the faults leave idle. Their logs
+# print when all are done, and any failure fails the target.
 signoff: all
-	@mkdir -p build/logs; status=0; \
-	( lane=0; for config in $(SMALL); do \
-	    signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || lane=1; \
-	  done; exit $$lane ) & small=$$!; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SMALL); do \
+	  nice -n 19 signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(WHOLE) -j $$(nproc) || status=1; \
-	wait $$small || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SMALL); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

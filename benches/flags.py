@@ -19,7 +19,7 @@ START_TO_RISE0 = CYCLE / 2        # START rises half a CLK period before rise 0
 RISE0_TO_FIRE = FIRE
 RISE0_TO_FLAG = WIDTH + CYCLE     # a cycle after rise 3, where FLAG is voted
 FALLING = 2.90
-RIPPLE_FROM = 3             # three samples at 3.3 V clear the reset flag
+RIPPLE_FROM = 2             # two samples at 3.3 V clear the reset flag
 
 
 def read_columns(path):

@@ -33,14 +33,16 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 +       bench_whole
 
 * ------------------------------------------------------------------------------
-* samples 2 to 4
+* sample 2
 * ------------------------------------------------------------------------------
+* One whole period from 5 us before sample 2, which read 0.1 nA above the
+* average of samples 2 to 4 at the typical corner.
 * The steps are parameters, which a second run changes.
 .param tmax = 0.5u
 .param tstep = 100n
-.tran {tstep} 520u 0 {tmax}
-.meas tran i_vdda  avg i(vdda) from=205u to=505u
-.meas tran i_vrail avg i(vrail) from=205u to=505u
+.tran {tstep} 320u 0 {tmax}
+.meas tran i_vdda  avg i(vdda) from=205u to=305u
+.meas tran i_vrail avg i(vrail) from=205u to=305u
 .meas tran i_avg_na param='-(i_vdda + i_vrail) * 1e9'
 .meas tran i_vdda_na param='-i_vdda * 1e9'
 .meas tran i_vrail_na param='-i_vrail * 1e9'

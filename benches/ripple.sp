@@ -8,7 +8,7 @@ rousemon ripple on a healthy rail
 * ------------------------------------------------------------------------------
 * supplies and rail
 * ------------------------------------------------------------------------------
-* Three samples at 3.3 V clear the reset flag, then twelve at 3.05 V. The ripple
+* Two samples at 3.3 V clear the reset flag, then 13 at 3.05 V. The ripple
 * starts at 0.75 us from zero, which puts its trough (3.02 V) on every FIRE edge,
 * 2.5 us after rise 0. A ripple already at 30 mV when the rail is at 0 V lost
 * the operating point at the slow corner.
@@ -18,7 +18,7 @@ rousemon ripple on a healthy rail
 vdda    vdda    0  pwl(0 0 20n {vdd})
 vddd    vddd    0  {vdd}
 vbench  vbench  0  {vdd}
-vrail   railsrc 0  pwl(0 0 1u 3.3 250u 3.3 300u 3.05 1600u 3.05)
+vrail   railsrc 0  pwl(0 0 1u 3.3 150u 3.3 200u 3.05 1500u 3.05)
 vripple railmid railsrc sin(0 0.03 1meg 0.75u 0 0)
 rrail   railmid vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
@@ -38,7 +38,7 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * The steps are parameters, which a second run changes.
 .param tmax = 50n
 .param tstep = 50n
-.tran {tstep} 1520u 0 {tmax}
+.tran {tstep} 1420u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

@@ -133,9 +133,12 @@ def print_points(points):
 
 
 def trimmed_at_27(sim):
-    """Untrimmed threshold, trim code and trimmed threshold at 1.2 V and 27 C."""
+    """Untrimmed threshold, trim code and trimmed threshold at 1.2 V and 27 C. Code 8 leaves the point as it
+    was searched, so it is not searched again."""
     untrimmed = sim.threshold(8, 1.2, 27)
     code = trim_code(untrimmed)
+    if code == 8:
+        return untrimmed, code, untrimmed
     predicted = untrimmed + (code - 8) * TRIM_STEP
     return untrimmed, code, sim.threshold(code, 1.2, 27, centre=predicted, window=TRIMMED_WINDOW, steps=3)
 
@@ -164,7 +167,10 @@ def hyst(sim):
     # as a working one.
     untrimmed, _ = halve_threshold(sim.trips(8), *RAIL_RANGE, RESOLUTION)
     code = trim_code(untrimmed)
-    falling = sim.threshold(code, centre=untrimmed + (code - 8) * TRIM_STEP, window=TRIMMED_WINDOW, steps=3)
+    if code == 8:
+        falling = untrimmed
+    else:
+        falling = sim.threshold(code, centre=untrimmed + (code - 8) * TRIM_STEP, window=TRIMMED_WINDOW, steps=3)
     rising, _ = halve_threshold(sim.trips(code, hys=True), *RAIL_RANGE, RESOLUTION)
     print(f"untrimmed_v = {untrimmed:.5f}")
     print(f"code = {code}")

@@ -564,9 +564,9 @@ come from its own development decks with an rhigh stand-in for the divider.
    Five changes took work out, each checked with `signoff sim` on one bench at one corner:
 
    - The step limit through each decision runs for 17 ns instead of 34 ns at 1.2 V and above, since a
-     decision takes under 6 ns at the typical and fast corners (make curves). A one-sample transient at the typical corner took 2040 Newton
-     iterations instead of 2279, and the 31 trim runs at the typical corner gave the same worst error as in
-     the CI run, each on its first run.
+     decision takes under 6 ns at the typical and fast corners (make curves). A one-sample transient at
+     the typical corner took 2040 Newton iterations instead of 2279, and the 31 trim runs at the typical
+     corner gave the same worst error as in the CI run, each on its first run.
    - The search for the earliest correct FIRE, which no row reads, moved from the wake bench to
      `make curves` (bench fire, 16 transients a corner). It gives 1133, 1680 and 664 ns at typical, slow and
      fast, as before.
@@ -576,11 +576,32 @@ come from its own development decks with an rhigh stand-in for the divider.
      sample 14. It still gives 3 samples at the typical corner.
    - The sequencer's flow runs on one thread, in 56 s instead of 62 s on two, with the same figures.
 
-   Three other changes were tried and not taken. The ripple deck with a 50 ns step limit through each EN
-   window and 0.5 us elsewhere took 24665 points instead of 47322 at the typical corner, but moved TAP less
-   REFI 1 ns before each FIRE by +0.66 mV (by hand with ngspice, copies of the CI run's deck). The KLU solver
-   took the same 2279 iterations in the same time. Running the drawn blocks' configurations at the lowest
-   priority would have starved them into signoff's time-out while the whole monitor fills every core.
+   `.ci/run` on a clean clone of commit 35e6752, which has those five, took 1875 s (spec check 1602 s,
+   faults 254 s) and changed no figure of any row. The runs summed to 12192 s, but the slow corner's monitor
+   run took 1362 s against 1208 s before with the same deck. Four more changes followed:
+
+   - The drawn blocks' configurations run side by side at the lowest priority (nice 19) instead of one
+     after another on two threads, so that their work moves into the planted-fault stage, where the faults,
+     run one after another, keep three cores at most busy. Each of them sets patience = 4, so that a tool
+     that waits for a core is not timed out.
+   - Where the trim code stays 8, the trim and hysteresis benches keep the untrimmed search's point as the
+     trimmed one instead of searching it again, since it is the same point (tests/test_samples.py).
+   - The ripple deck clears the reset flag with two samples at 3.3 V instead of three, since the vote
+     clears it on the second, and still holds 13 samples at 3.05 V.
+   - The power bench averages over one sample period instead of three, which read 34.61 nA at the typical
+     corner against 34.51 nA over three.
+
+   The trim and hysteresis figures move within their search's resolution, since the points are found on
+   another grid: at the typical corner the threshold error read 8.0 mV instead of 7.5 mV and the
+   hysteresis 100.2 mV instead of 99.7 mV.
+
+   Two other changes were tried and not taken. The ripple deck with a step limit of 25 or 50 ns through
+   each EN window, from 0.2 or 1 us before it, and 0.5 us elsewhere took about 35% fewer points, but put TAP
+   less REFI 1 ns before each FIRE 0.77 mV above a run with a 20 ns step throughout, where the 50 ns deck
+   lies 0.11 mV above it (typical corner, copies of the CI run's deck by hand with ngspice). Since the
+   offset did not depend on the step inside the windows, the coarse steps between samples seem to change
+   the state that each sample starts from, and the 50 ns step is kept throughout. The KLU solver
+   took the same 2279 iterations in the same time.
 
 5. Corner crossings
 -------------------

@@ -131,6 +131,17 @@ def test_trim_finds_each_point_to_a_millivolt(capsys):
         (1.2, 27), (1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105)}
 
 
+def test_trim_at_code_8_keeps_the_untrimmed_point(capsys):
+    fake = PointSession(2.8963, {(1.32, -40.0): 0.0021})
+    samples.trim(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["code"] == 8
+    assert printed["thr_1v20_27c"] == printed["untrimmed_v"]
+    assert printed["thr_1v20_27c"] == pytest.approx(2.8963, abs=0.0006)
+    assert printed["thr_err_mv"] == pytest.approx(3.7, abs=0.6)
+    assert len(fake.steps) == 6 + 4 * 3
+
+
 def test_trim_follows_a_point_outside_its_window(capsys):
     fake = PointSession(2.9003, {(1.08, 105.0): 0.0090})
     samples.trim(samples.Simulator(fake, 1.2, 27))
