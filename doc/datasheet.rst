@@ -149,10 +149,10 @@ operating range has been simulated, so the operating range is also the limit of 
      - 3.3 / 2.7 / 3.6 V, the corner's rail
    * - sg13_hv gate-source or gate-drain voltage
      - 3.0 V
-     - 2.357 / 1.745 / 2.765 V (stress bench, extracted, CI run of ea591d4)
+     - 2.357 / 1.745 / 2.765 V (stress bench, extracted, CI run of 66816f4)
    * - sg13_hv drain-source voltage
      - 3.0 V
-     - 2.392 / 2.292 / 2.765 V (stress bench, extracted, CI run of ea591d4)
+     - 2.392 / 2.292 / 2.765 V (stress bench, extracted, CI run of 66816f4)
    * - VDDA, VDDD
      - 1.32 V
      - 1.32 V at the fast corner
@@ -191,7 +191,7 @@ the rail up. VDDD is up before RST_N is released in every bench, and the sequenc
 it is. After RST_N is released FLAG is high and the vote history holds two low-rail decisions, so the rail is
 taken to be low until two samples show it good. The table below gives the
 rail current in the two cases where the rail is up and VDDA is not (start bench, extracted, CI run of
-ea591d4).
+66816f4).
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ code 8.
 ----------
 
 The table below holds the figures of every row of the specification and of the project's own rows, from
-`.ci/run` on a clean clone of commit ea591d4 (8 cores, empty HOME, 1653 s), each at the configuration's
+`.ci/run` on a clean clone of commit 66816f4 (8 cores, empty HOME, 2013 s), each at the configuration's
 tolerances and on its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical
 passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V,
 105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run.
@@ -276,9 +276,9 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - worst error from 2.90 V after trim, at 1.2 V and 27 C and at the four corners of 1.08 to 1.32 V and
        -40 to 105 C
      - at most 30 mV
-     - 7.5 mV
-     - 6.5 mV
-     - 9.5 mV
+     - 8.0 mV
+     - 6.0 mV
+     - 9.0 mV
    * - threshold_mc
      - the same, worst of 30 mismatch samples
      - at most 30 mV
@@ -318,7 +318,7 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
      - at most 60 nA
-     - 34.51 nA
+     - 34.61 nA
      - not run
      - not run
    * - function
@@ -330,7 +330,7 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
    * - model_agree
      - model less transistors, untrimmed threshold
      - at most 10 mV
-     - 7.08 mV
+     - 6.75 mV
      - not run
      - not run
    * - kickback (stretch)
@@ -342,8 +342,8 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
-     - 99.7 mV
-     - 99.8 mV
+     - 100.2 mV
+     - 99.3 mV
      - 101.0 mV
    * - release (own)
      - rising threshold at the trimmed code
@@ -358,20 +358,19 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - 2.9009 V
      - 2.9001 V
 
-The analog current at the typical corner divides into 11.34 nA on VDDA and 23.16 nA on VRAIL. The trim code
+The analog current at the typical corner divides into 11.37 nA on VDDA and 23.24 nA on VRAIL. The trim code
 is 8 at every corner in the trim bench. The earliest correct FIRE after EN, the margin for tap settling, is
 1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one (`make curves`, bench fire). The kick bench
 splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and
 43.85 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V (-4.92,
--4.30 and -4.86 mV) and the peak of TAP after that point (34.29, 16.57 and 36.10 mV). The model_agree and
-trim_range figures come from `signoff sim signoff/rousemon.toml model` at each corner on the working tree
-before commit, since the model was built after that CI run.
+-4.30 and -4.86 mV) and the peak of TAP after that point (34.29, 16.57 and 36.10 mV).
 
 The four plots below are drawn by doc/plots.py. The threshold after the 27 C trim over three supplies and five
 temperatures (tempco.png) and the decision time against tap overdrive (overdrive.png) come from `make curves`,
-extracted, on the working tree before commit. The trip sequence of the whole monitor at the typical corner
+extracted, on the working tree of commit 8b790aa before it was committed. The trip sequence of the whole monitor at the typical corner
 (trip_typ.png) comes from `make`, extracted, on the same tree. The spread of the untrimmed offset over its 30
-mismatch samples at the typical corner (offset_typ.png) comes from the CI run of ea591d4. Over the 15 points
+mismatch samples at the typical corner (offset_typ.png) comes from the CI run of ea591d4, whose offset
+samples the CI run of 66816f4 repeated to the digit. Over the 15 points
 of the sweep the worst threshold error is 7.9, 6.4 and 9.4 mV at typical, slow and fast, and the threshold
 moves by at most 2.0 mV over supply and temperature at any process corner. The slowest decision, at 0.1 mV
 of tap overdrive at the slow corner, takes 24.5 ns.
@@ -398,9 +397,8 @@ replicas, the devices' gm/Id at the comparator's balanced point and the kit's mi
 comes from .noise on the comparator at that point, integrated up to 1/(2 t_dec). ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise figure is an estimate.
 
-The table below gives the model beside the transistors (`signoff sim signoff/rousemon.toml model` at each
-corner on the working tree before commit, for the model, and the CI run of ea591d4 for the transistors, both
-extracted).
+The table below gives the model beside the transistors, both from the CI run of 66816f4 and both
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +475,8 @@ below the 30 transistor samples at the typical corner.
 The sequencer (rtl/rm_seq.sv) is synthesised by Yosys to 33 kit cells for the whole-monitor benches, and goes
 through the kit's stock OpenROAD flow by flow/seq_flow.sh, at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty with a 5% derate. The table below gives its figures (`signoff sim signoff/rousemon.toml seq_flow
---corner typ` on the working tree before commit, routed design with the flow's parasitics).
+--corner typ` on the working tree before commit and the CI run of 66816f4, which gave the same figures,
+routed design with the flow's parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +515,7 @@ through the kit's stock OpenROAD flow by flow/seq_flow.sh, at the slow (1.08 V, 
      - 55.6 nW
 
 The power is an upper bound, since every flop output is given two transitions a sample. About 9.7 nW of it is
-leakage. The analog blocks take 34.51 nA, which is 13.6 nW from VDDA at 1.2 V and 76.4 nW from the rail at
+leakage. The analog blocks take 34.61 nA, which is 13.6 nW from VDDA at 1.2 V and 76.7 nW from the rail at
 3.3 V.
 
 rtl/rousemon_model.sv is a behavioural model of the whole IP for a chip's own simulation. It has the IP's
@@ -572,7 +571,7 @@ The comparator, the latch, the trim mux and the hysteresis switch are drawn, eac
 layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
 configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
 and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
-figures from the CI run of ea591d4. The wiring figure is the extraction's total.
+figures from the CI run of 66816f4. The wiring figure is the extraction's total.
 
 .. list-table::
    :header-rows: 1
@@ -638,13 +637,18 @@ drawn block's own configuration and prints signoff/pending, which holds the one 
 kickback. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is about
 40 mV.
 
+The clean-clone CI run of 66816f4 passed with every whole-monitor and drawn-block configuration at
+SIGNOFF PASS, but took 2013 s, over the 30 minutes that CI aims at. The two runs before it took 1896 and
+1875 s, and the same decks ran up to 18% slower from one run to the next on this machine (design notes,
+item 4.26).
+
 Four faults are planted as patches, each applied by signoff to a copy of the project in CI. The hysteresis
 switch driven from the wrong phase must fail the hysteresis row, a one-of-three vote in the sequencer the
 sequencer's testbench, the comparator's two input wells drawn as one LVS, and an Rb drawn 112.97 um long
-instead of 124.97 um the model's trim_range row. In the CI run of ea591d4 the first three were caught (the
-hysteresis row read -93.2, -91.8 and -92.2 mV, the testbench counted 3124 failed checks, and LVS reported that
-INP and INN are shorted). On a patched copy outside CI the mis-sized Rb put the model's untrimmed threshold at
-3.1117 V at the typical corner, against 2.78 to 3.02 V, and failed the threshold row with 49.9, 53.9 and
+instead of 124.97 um the model's trim_range row. In the CI run of 66816f4 all four were caught. The
+hysteresis row read -93.2, -91.8 and -92.2 mV at typical, slow and fast, the testbench counted 6248 failed
+checks over RTL and gates, LVS reported that INP and INN are shorted, and trim_range read 3.1117, 3.1127 and
+3.1113 V against 2.78 to 3.02 V. On a patched copy outside CI the mis-sized Rb failed the threshold row with 49.9, 53.9 and
 45.9 mV at typical, slow and fast. CI does not rerun the trim bench for it, because three such runs would
 take CI past 30 minutes (design notes, items 7.5 and 7.6).
 

@@ -595,6 +595,15 @@ come from its own development decks with an rhigh stand-in for the divider.
    another grid: at the typical corner the threshold error read 8.0 mV instead of 7.5 mV and the
    hysteresis 100.2 mV instead of 99.7 mV.
 
+   `.ci/run` on a clean clone of commit 66816f4, which has all nine changes, passed with SIGNOFF PASS for
+   the whole monitor and each drawn block, every one of its 92 command runs on its first run, but took
+   2013 s (spec check 1750 s, faults 245 s), still over 30 minutes. The runs of the whole monitor summed to
+   13313 s although they held less work: the slow corner's monitor run took 1425 s and the 30 offset samples
+   1310 s, against 1208 and 901 s in the run of 8b790aa with the same decks. The drawn blocks'
+   configurations, at the lowest priority, still ended during the spec check, so they gave back less of
+   their cores than intended. CI's time on this machine is open: with the work as it stands the runs would
+   need to be about 15% faster than in that run to fit in 30 minutes.
+
    Two other changes were tried and not taken. The ripple deck with a step limit of 25 or 50 ns through
    each EN window, from 0.2 or 1 us before it, and 0.5 us elsewhere took about 35% fewer points, but put TAP
    less REFI 1 ns before each FIRE 0.77 mV above a run with a 20 ns step throughout, where the 50 ns deck
@@ -693,11 +702,12 @@ come from its own development decks with an rhigh stand-in for the divider.
    resistor mismatch, the mux and the latch are not in the model.
 
 7.4 The model's residual against the transistors
-   At the typical corner the model puts the untrimmed threshold at 2.9000 V and the transistors, searched in
-   the same bench, at 2.8929 V (agree_mv 7.08, `signoff sim signoff/rousemon.toml model --corner typ`, drawn
-   blocks extracted). The replica search that gives the model its offset drives both inputs from the same
-   network, so it holds no difference between the divider's and the replica's response to the comparator at
-   FIRE. Whether that difference is the whole of the 1.7 mV at the tap was not separated.
+   At the typical corner the model puts the untrimmed threshold at 2.9000 V and the transistors, searched in the
+   same bench, at 2.8929 V by halving the rail's range (agree_mv 7.08, `signoff sim signoff/rousemon.toml model
+   --corner typ`, drawn blocks extracted), and at 2.8933 V with the window about the prediction of item 4.26
+   (agree_mv 6.75, clean-clone CI run of 66816f4). The replica search that gives the model its offset drives
+   both inputs from the same network, so it holds no difference between the divider's and the replica's response
+   to the comparator at FIRE. Whether that difference is the whole of the 1.7 mV at the tap was not separated.
 
 7.5 Planted Rb fault within the trim's reach
    The first planted fault drew Rb's three sections 114.97 um long instead of 124.97 um. On a patched copy the

@@ -80,7 +80,8 @@ of a clean-clone CI run and reran single decks.
      - medium
      - The trim bench computes the code from the code-8 threshold and the step and bisects each point in a
        32 mV window, about 70 transients a run.
-     - CI wall time in the README.
+     - CI wall time in the README. Open: with the model, the flow and their faults CI took 2013 s in the
+       clean-clone run of 66816f4 (design notes, item 4.26, and the item ci_time in signoff/pending).
    * - R9
      - With DEC held by the SR latch, a wake case on the same side as the sample before reads a time of zero.
      - low
