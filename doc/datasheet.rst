@@ -397,8 +397,9 @@ replicas, the devices' gm/Id at the comparator's balanced point and the kit's mi
 comes from .noise on the comparator at that point, integrated up to 1/(2 t_dec). ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise figure is an estimate.
 
-The table below gives the model beside the transistors, both from the CI run of 66816f4 and both
-extracted.
+The table below gives the model beside the transistors, both from the CI run of 66816f4. The model's rows
+are the model fed by the model bench's runs on the extracted blocks, and the transistor rows are the whole
+core, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +523,8 @@ rtl/rousemon_model.sv is a behavioural model of the whole IP for a chip's own si
 ports with VRAIL, VREF and the supplies as reals, holds the real sequencer, and decides at FIRE on the rail
 against the trim law and hysteresis of the typical corner (untrimmed 2.8935 V, 17.18 mV a code, 99.7 mV). Its
 self-checking bench (tb/rousemon_model_tb.sv) makes 62787 checks in Icarus with no failure and no unknown
-(`tb/run_tb.sh model rtl`).
+(`tb/run_tb.sh model rtl`, bench model_tb in the CI run of 66816f4). Its hysteresis default is the hyst bench's
+99.7 mV of the CI run of ea591d4, where the run of 66816f4 read 100.2 mV on a finer grid.
 
 11. Blocks and layout
 ---------------------
@@ -619,9 +621,10 @@ figures from the CI run of 66816f4. The wiring figure is the extraction's total.
 
 The extraction leaves out the n-well to substrate junction, so each comparator input carries a labelled
 estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The project's own script,
-layout/rules.py, measures LU.b and the wide-line spacing on every drawn block in CI (`make rules`). The largest
-distance from N+ to a substrate tie is 2.13 um (trim mux), the closest Metal1 beside a wide line is 0.35 um
-(comparator), and no block has a wide line on Metal2 or above.
+layout/rules.py, measures LU.b and the wide-line spacing on every drawn block in CI (`make rules`). In the CI
+run of 66816f4 the largest distance from N+ to a substrate tie is 2.13 um (trim mux), the closest Metal1
+beside a wide line is 0.35 um (comparator), and no wide line on Metal2 or above has a neighbour within
+1 um in any block.
 
 .. image:: layout_rm_comparator.png
 .. image:: layout_rm_latch.png

@@ -193,7 +193,11 @@ come from its own development decks with an rhigh stand-in for the divider.
    is declared at that period because OpenSTA refuses an activity on a clock port. FLAG and the vote history
    change less often, so the figure is an upper bound.
 
-3.7 A report cut short
+3.7 OpenSTA's corner option
+   The flow's timing script stopped on report_checks -corner, which OpenSTA 3.1 no longer takes. It selects
+   the corner with -scenes, while define_corners still declares them.
+
+3.8 A report cut short
    A timing report that ends inside a path simply loses that path's slack line. The flow bench counts the
    paths and the slack lines of each report and fails where they differ.
 
@@ -693,7 +697,8 @@ come from its own development decks with an rhigh stand-in for the divider.
    runs to the winning output, ON, which reset holds low until FIRE.
 
 7.3 Offset sigma of the model
-   Worked by hand from the device deck's currents at the typical corner, the input pair's threshold mismatch
+   Worked by hand from the device deck's currents at the typical corner (by hand with ngspice, at the
+   extracted comparator's balanced point), the input pair's threshold mismatch
    alone, over the bulk gain of 1.23, gave 1.6 mV at the tap, against 2.81 mV from 30 mismatch samples of the
    transistors. With the load pair referred by its transconductance at the balanced point it gave 4.5 mV, too
    much, because the load pair only starts to conduct when the outputs reach its threshold. The model divides

@@ -68,7 +68,8 @@ of a clean-clone CI run and reran single decks.
      - medium
      - FIRE at 2.5 us and DEC at 3.0 us; the n-well to substrate junction of each input is in the schematic as
        an estimated load.
-     - wake at every corner prints the earliest correct fire time (fire_min_ns); trim at the slow corner.
+     - fire, in `make curves` at every corner, prints the earliest correct fire time (fire_min_ns: 1133,
+       1680 and 664 ns, extracted); trim at the slow corner.
    * - R7
      - A tail current bound alone does not bound the decision time, because the load grows with the pair's
        width.
@@ -161,7 +162,9 @@ of a clean-clone CI run and reran single decks.
        sequencer runs (design notes, item 4.16). With the drawn core, runs stopped during decisions, where
        the kit's PSP103 returned NaN at a runaway Newton iterate (item 4.18); a step limit from every FIRE
        took the trim bench from 5 of 31 runs with a second run to none, and gave the slow monitor deck its
-       figure on its first run (items 4.20 and 4.24, which spaces its corners 0.6 ns apart).
+       figure on its first run (items 4.20 and 4.24, which spaces its corners 0.6 ns apart). At 1.2 V and
+       above the limit runs for 17 ns instead of 34 ns, and all 92 command runs of the CI run of 66816f4
+       got through on their first run (item 4.26).
    * - T4
      - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
      - medium

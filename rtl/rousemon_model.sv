@@ -3,9 +3,9 @@
 // -----------------------------------------------------------------------------
 // Times are plain reals in ns, because Icarus 13 reads a time literal in a parameter port list as zero.
 module rousemon #(
-  parameter real FallUntrimmed    = 2.8935,   // V, trim bench, code 8, typical corner, transistors
-  parameter real TrimStep         = 17.18e-3, // V a code, model bench, typical corner
-  parameter real Hysteresis       = 99.7e-3,  // V, hyst bench, typical corner, transistors
+  parameter real FallUntrimmed    = 2.8935,   // V, trim bench, code 8, typical, extracted, CI of 66816f4
+  parameter real TrimStep         = 17.18e-3, // V a code, model, typical, CI of 66816f4
+  parameter real Hysteresis       = 99.7e-3,  // V, hyst bench, typical, extracted, CI of ea591d4
   parameter real ReferenceNominal = 0.7,      // V, VREF of every transistor bench
   parameter real DecisionDelayNs  = 21.95,    // FIRE to DEC, decide bench, 1 mV, slow corner, transistors
   parameter real SettleTimeNs     = 1133.0,   // earliest correct FIRE after EN, wake bench, typical corner
