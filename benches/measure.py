@@ -210,10 +210,23 @@ def read_table(path, count):
     return columns
 
 
-def kick_figures(times, tap, refi, plus, minus, fire, end, split=0.1, step_window=3e-9, settle_before=10e-9):
+def interpolate(times, values, time):
+    """The value at a time inside the table, on the straight line between its neighbours."""
+    if not times or not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the waveform")
+    index = next(index for index, later in enumerate(times) if later >= time)
+    if index == 0 or times[index] == time:
+        return values[index]
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def kick_figures(times, tap, refi, plus, minus, fire, end, split=0.1, step_window=3e-9, settle_before=10e-9,
+                 early=2e-9):
     """Kickback at the tap in mV, each against its value settled just before FIRE: the common-mode step of TAP
-    and REFI over the first ns after FIRE, TAP less REFI at the decision (where the comparator's outputs first
-    lie split volts apart), the peak of TAP after it, and the peak of TAP over the whole of FIRE."""
+    and REFI over the first ns after FIRE, TAP less REFI early after FIRE (signed and its size) and at the
+    decision (where the comparator's outputs first lie split volts apart), the peak of TAP after it, and the
+    peak of TAP over the whole of FIRE."""
     before = [index for index, time in enumerate(times) if time <= fire - settle_before]
     if not before or times[-1] < end:
         raise MeasureError("the waveform does not span the FIRE window")
@@ -226,7 +239,11 @@ def kick_figures(times, tap, refi, plus, minus, fire, end, split=0.1, step_windo
     common = [abs(0.5 * (tap[index] + refi[index]) - 0.5 * (tap0 + refi0))
               for index in window if times[index] <= fire + step_window]
     after = [abs(tap[index] - tap0) for index in window if index >= decided]
+    difference = [tap[index] - refi[index] for index in range(len(times))]
+    early_difference = 1000 * (interpolate(times, difference, fire + early) - (tap0 - refi0))
     return {
+        "diff_early_signed_mv": early_difference,
+        "diff_early_mv": abs(early_difference),
         "t_split_ns": 1e9 * (times[decided] - fire),
         "cm_step_mv": 1000 * max(common),
         "diff_at_decision_mv": 1000 * ((tap[decided] - refi[decided]) - (tap0 - refi0)),

@@ -8,8 +8,10 @@ rousemon monitor function
 * ------------------------------------------------------------------------------
 * supplies and rail
 * ------------------------------------------------------------------------------
-* One rail value a sample, changed 50 us before the sample: three at 3.3 V, ten
-* down to 2.75 V, three held, ten up to 3.15 V, three held.
+* One rail value a sample, changed 50 us before the sample: two at 3.3 V to clear
+* the reset flag, a fall through the falling threshold to 2.75 V, a rise held
+* inside the hysteresis, a rise through the release threshold, and two held at
+* 3.15 V. Each threshold is crossed by a sample beyond its 30 mV band.
 * The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
 * while the sequencer sits in reset on VDDD. The operating point of the whole
 * circuit with every supply up did not converge at the slow corner.
@@ -17,14 +19,12 @@ vdda    vdda    0  pwl(0 0 20n {vdd})
 vddd    vddd    0  {vdd}
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3
-+       260u 3.3   261u 3.245  360u 3.245  361u 3.19   460u 3.19   461u 3.135
-+       560u 3.135 561u 3.08   660u 3.08   661u 3.025  760u 3.025  761u 2.97
-+       860u 2.97  861u 2.915  960u 2.915  961u 2.86   1060u 2.86  1061u 2.805
-+       1160u 2.805 1161u 2.75
-+       1560u 2.75 1561u 2.79   1660u 2.79  1661u 2.83   1760u 2.83  1761u 2.87
-+       1860u 2.87 1861u 2.91   1960u 2.91  1961u 2.95   2060u 2.95  2061u 2.99
-+       2160u 2.99 2161u 3.03   2260u 3.03  2261u 3.07   2360u 3.07  2361u 3.11
-+       2460u 3.11 2461u 3.15   2960u 3.15)
++       160u 3.3    161u 3.08   260u 3.08   261u 2.97
++       360u 2.97   361u 2.915  460u 2.915  461u 2.86
++       560u 2.86   561u 2.805  660u 2.805  661u 2.75
++       860u 2.75   861u 2.87   960u 2.87   961u 2.95
++       1060u 2.95  1061u 3.03  1160u 3.03  1161u 3.11
++       1260u 3.11  1261u 3.15  1560u 3.15)
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7
@@ -43,7 +43,7 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * The steps are parameters, which a second run changes.
 .param tmax = 0.5u
 .param tstep = 100n
-.tran {tstep} 2920u 0 {tmax}
+.tran {tstep} 1520u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

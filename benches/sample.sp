@@ -58,7 +58,8 @@ xstep2  0  step_limit start={second + tfire}
 * ------------------------------------------------------------------------------
 * decisions
 * ------------------------------------------------------------------------------
+* samples.py runs each transient with its own stop time and DEC measures, so the
+* deck holds none. A measure beyond the stop time of a one-sample step failed in
+* every such step.
 .tran 1n 105.1u 0 50n
-.meas tran dec_first  find v(dec) at={first + tread}
-.meas tran dec_second find v(dec) at={second + tread}
 .end

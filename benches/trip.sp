@@ -8,16 +8,17 @@ rousemon trip on a falling rail
 * ------------------------------------------------------------------------------
 * supplies and rail
 * ------------------------------------------------------------------------------
-* Three samples at 3.3 V, then 3.00 to 2.80 V over 12 samples. The ramp starts at
-* 310.7 us so that sample 9, the first below 2.90 V, reads 2.8997 V at its FIRE
-* edge (912.5 us) and sample 8 reads 2.9164 V, the worst phase for latency.
+* Two samples at 3.3 V clear the reset flag, then 3.00 to 2.80 V over 12 samples.
+* The ramp starts at 210.7 us so that sample 8, the first below 2.90 V, reads
+* 2.8997 V at its FIRE edge (812.5 us) and sample 7 reads 2.9164 V, the worst
+* phase for latency.
 * The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
 * while the sequencer sits in reset on VDDD. The operating point of the whole
 * circuit with every supply up did not converge at the slow corner.
 vdda    vdda    0  pwl(0 0 20n {vdd})
 vddd    vddd    0  {vdd}
 vbench  vbench  0  {vdd}
-vrail   railsrc 0  pwl(0 0 1u 3.3 250u 3.3 310.7u 3.0 1510.7u 2.8 1600u 2.8)
+vrail   railsrc 0  pwl(0 0 1u 3.3 150u 3.3 210.7u 3.0 1410.7u 2.8 1500u 2.8)
 rrail   railsrc vrail 10
 cvrail  vrail   0  100p                             $ rail decoupling
 vref    vrefsrc 0  0.7
@@ -36,9 +37,9 @@ xh      vrail vdda vddd vbench 0 vrefsrc c0 c1 c2 c3 clks starts rsts flag done
 * The steps are parameters, which a second run changes.
 .param tmax = 0.5u
 .param tstep = 100n
-* The run ends with sample 12, the third from the first below 2.90 V, where the
+* The run ends with sample 10, the third from the first below 2.90 V, where the
 * flag is due at the latest.
-.tran {tstep} 1215u 0 {tmax}
+.tran {tstep} 1115u 0 {tmax}
 .control
 run
 wrdata samples.txt v(starts) v(flag) v(vrail)

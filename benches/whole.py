@@ -14,7 +14,8 @@ from measure import MeasureError, kick_figures, read_table, read_values  # noqa:
 from runner import SECOND_LARGEST, SECOND_PRINT, compose, run_batch  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-WANTED = {"power": ["i_avg_na"], "stress": ["vox_max_v", "vds_max_v"], "start": ["i_up_na", "i_loss_na"],
+WANTED = {"power": ["i_avg_na", "i_vdda_na", "i_vrail_na"], "settle": ["settle_uv", "vref_dip_mv", "vref_rise_mv"],
+          "stress": ["vox_max_v", "vds_max_v"], "start": ["i_up_na", "i_loss_na"],
           "kick": ["peak_mv"]}
 KICK_FIRE = 103.5e-6      # second FIRE of kick.sp
 KICK_END = 104e-6
@@ -58,7 +59,7 @@ def figures(bench, output, folder, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="runs a whole-monitor deck and scores it")
-    parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power", "stress", "start", "kick"])
+    parser.add_argument("bench", choices=["trip", "ripple", "monitor", "power", "stress", "start", "kick", "settle"])
     arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])

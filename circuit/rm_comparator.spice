@@ -21,9 +21,14 @@ XC2     INN   VSS   cap_cmim w=4.4u l=4.4u
 XM7     TAIL  TAILB VDDA  VDDA  sg13_lv_pmos w=0.6u  l=0.8u  $ 10 mV at slow, pair at 0.31 V at fast
 
 * tail keeper
+* The keeper's channel forms when ENB falls, and took its charge from the
+* floating tail, which fell to -2.5 V (slow corner) and kicked REFI by -150 mV.
+* XM11 holds the tail at VSS between samples and sinks that charge while ENB
+* falls through both thresholds, so the tail stops near -0.5 V.
 XM8     TAIL  ENB   VDDA  VDDA  sg13_lv_pmos w=0.15u l=80u   $ 48 nA at typ
 XM9     ENB   EN    VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u
 XM10    ENB   EN    VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u
+XM11    TAIL  ENB   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u
 
 * cross-coupled load
 XM3     ON    OP    VSS   VSS   sg13_lv_nmos w=1u    l=0.5u  $ long channel, low threshold at slow

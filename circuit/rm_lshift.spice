@@ -4,7 +4,8 @@
 .subckt rm_lshift EN GN LOWER VRAIL VDDA VSS
 
 * Enable inverse
-XINV   ENB   EN    VDDA  VSS   sg13g2_inv_1
+XINVP  ENB   EN    VDDA  VDDA  sg13_hv_pmos w=0.6u  l=0.4u          $ thick oxide, no hot leakage
+XINVN  ENB   EN    VSS   VSS   sg13_hv_nmos w=0.3u  l=0.45u
 
 * Cross-coupled pull-ups
 * MPG is the stronger of the two, so that GN comes up with VRAIL while both
@@ -46,12 +47,14 @@ XMCB   XB    VCB   YB    VSS   sg13_hv_nmos w=1u    l=0.6u
 * to VDDA while the leg is off. The capacitor slows the fall of that node, so
 * the diode drain follows it down and the cascode never holds the whole rail
 * between drain and source (2.85 V at 3.6 V and 105 C, 3.19 V without it).
+* It is a MIM capacitor, since a thin-oxide MOS capacitor at VDDA passed 38 nA
+* of gate current at the fast corner.
 XMNG   YG    EN    VSS   VSS   sg13_hv_nmos w=1u    l=1.2u        $ flips at 1.08 V, -40 C
 XMNB   YB    ENB   VSS   VSS   sg13_hv_nmos w=1u    l=1.2u        $ same
-XMKG   YG    EN    VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u
-XMKB   YB    ENB   VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u
-XCYG   VSS   YG    VSS   VSS   sg13_lv_nmos w=4u    l=2u          $ 100 fF
-XCYB   VSS   YB    VSS   VSS   sg13_lv_nmos w=4u    l=2u          $ 100 fF
+XMKG   YG    EN    VDDA  VDDA  sg13_lv_pmos w=0.5u  l=1u            $ 0.2 nA off at the fast corner
+XMKB   YB    ENB   VDDA  VDDA  sg13_lv_pmos w=0.5u  l=1u
+XCYG   YG    VSS   cap_cmim w=8u l=8u                             $ 100 fF
+XCYB   YB    VSS   cap_cmim w=8u l=8u                             $ 100 fF
 
 * Cascode bootstrap
 * The cascode conducts only once its source is a threshold below VDDA, so at

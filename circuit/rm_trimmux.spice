@@ -5,10 +5,15 @@
 + TRIM1 TRIM2 TRIM3 TAP VDDA VSS
 
 * Select complements
-XI0    SB0   TRIM0 VDDA  VSS   sg13g2_inv_1
-XI1    SB1   TRIM1 VDDA  VSS   sg13g2_inv_1
-XI2    SB2   TRIM2 VDDA  VSS   sg13g2_inv_1
-XI3    SB3   TRIM3 VDDA  VSS   sg13g2_inv_1
+* Thick-oxide, since the kit's inverters leaked 19 nA at the fast corner.
+XIP0   SB0   TRIM0 VDDA  VDDA  sg13_hv_pmos w=0.6u l=0.4u
+XIN0   SB0   TRIM0 VSS   VSS   sg13_hv_nmos w=0.3u l=0.45u
+XIP1   SB1   TRIM1 VDDA  VDDA  sg13_hv_pmos w=0.6u l=0.4u
+XIN1   SB1   TRIM1 VSS   VSS   sg13_hv_nmos w=0.3u l=0.45u
+XIP2   SB2   TRIM2 VDDA  VDDA  sg13_hv_pmos w=0.6u l=0.4u
+XIN2   SB2   TRIM2 VSS   VSS   sg13_hv_nmos w=0.3u l=0.45u
+XIP3   SB3   TRIM3 VDDA  VDDA  sg13_hv_pmos w=0.6u l=0.4u
+XIN3   SB3   TRIM3 VSS   VSS   sg13_hv_nmos w=0.3u l=0.45u
 
 * Transmission gates
 * The PMOS carries the 0.7 V tap where the NMOS has little overdrive; at

@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 4.17 to 4.26 and sections 6 and 7, each naming its run). Section 7 holds the only
+(items 1.8, 1.9, 1.10 to 1.12, 2.14, 4.17 to 4.28 and sections 6 and 7, each naming its run). Section 7 holds the only
 figures from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
@@ -73,6 +73,57 @@ come from its own development decks with an rhigh stand-in for the divider.
    clean-clone CI run of commit e2cd028 (trip point 2.8999 V). The margin at the slow corner is small: the
    extracted coupling adds to the winner's own drain-well feedback into its input (item 1.5), and a layout
    that keeps the tail track further from the drain tracks would restore some of it.
+
+1.10 Keeper turn-on pulled the tail below ground
+   The keeper's channel forms when ENB falls at EN, and it took its charge from the tail, which floated
+   between samples. At the slow corner the drawn comparator's tail fell from 0.09 to -1.40 V just after EN and
+   REFI dipped by 80 mV (a copy of the settle deck run by hand with ngspice, extracted), so up to 2.1 V stood
+   across the thin oxide between an input gate and the tail. Two cures were tried on the schematic at the slow
+   corner. A keeper with its gate on VSS behind a short switch on ENB kicked REFI as hard (-146 mV), because
+   the long channel still formed from both ends. A slower ENB edge (a 0.15/8 um pull-down) cut the dip to
+   -42 mV, but left the tail floating. XM11, an NMOS 0.15/0.13 um from the tail to VSS on ENB, now holds the
+   tail at 0 V between samples and sinks the keeper's charge while ENB passes between the two devices'
+   thresholds. The tail stops at -0.56 V, REFI dips by 33 mV instead of 150 mV and VREF by 0.034 mV instead
+   of 0.31 mV (`signoff sim signoff/rousemon.toml settle --corner slow --schematic`, on copies of the tree).
+   TAP less REFI on the second sample was 174.5 uV from its final value before the change and 177.9 uV after
+   it in those runs. What remains 2.5 us after EN is the divider's own settling (TAP 112 uV below its final
+   value) and a slow fall of REFI (62 uV), not the keeper.
+
+1.11 Replica loaded REFI more than the mux loads TAP
+   The replica mux in rm_refin carried no junction areas, so the kit took its diffusions as unshared, and its
+   wiring estimates were the drawn mux's node totals, all to ground. In the kick deck at the typical corner TAP
+   less REFI moved by +1.21 mV from 10 ns before FIRE to 2 ns after it, out of a 41 mV common-mode step. With
+   the drawn mux's junctions on the replica (leaf side unshared, root side shared, from its extraction) it
+   moved by +0.99 mV, and 1 fF more on TAP or on REFI changed that by -0.38 or +0.33 mV, so about 2.6 fF of
+   REFI's load had no twin on TAP. It is the coupling between neighbours on the selected path (T8 to A4, A4 to
+   B2, B2 to C1 and C1 to TAP, 0.33 to 0.34 fF each). Those nodes move together, so the coupling adds no load,
+   but the estimates had counted it to ground on both of its nodes. On the replica's code-8 path it is now four
+   coupling capacitors, with the rest of each total to ground, and the change reads +0.60, +0.45 and
+   -0.67 mV at typical, slow and fast (`signoff sim signoff/rousemon.toml kick`, comparator and mux extracted
+   from their layouts before item 6.5, no wiring estimates between blocks). The row kick_early now holds it to
+   1 mV at every corner.
+
+1.12 Wiring between blocks
+   The extracted blocks were joined with no wiring. rousemon_core now carries estimates on every net between
+   blocks, about 0.1 fF/um of Metal2 over the routes that a floor plan of the core would need: 1.5 fF on OP,
+   ON, TAILB and RST, 2 fF on TAP, REFI and DEC, and 0.4 fF from TAILB to each of OP and ON, since TAILB enters
+   the comparator on its axis between them. The decide bench at the slow corner, with every block extracted
+   from its layout of item 6.5, gives the figures in the table below (`signoff sim signoff/rousemon.toml decide
+   --corner slow`, on copies of the tree for the first and third lines).
+
+   ===============================  ============  ==========
+   Wiring between blocks            Trip point V  Decision ns
+   ===============================  ============  ==========
+   none                             2.8971        28.50
+   every estimate                   2.8971        31.20
+   estimates on OP alone            2.9164        30.43
+   ===============================  ============  ==========
+
+   With 1.9 fF on OP and nothing on ON the trip point moves by 19.3 mV, 4.7 mV at the tap, so the routes of the
+   outputs and of TAILB must stay mirror images when the core is drawn. The decision time at the slow corner
+   was 21.95 ns with the latch of kit cells (clean-clone CI run of 66816f4). Since then the latch has become
+   thick-oxide (item 2.13), the tail has gained its clamp (item 1.10) and the replica its couplings (item 1.11).
+   Together they cost 6.5 ns, and the estimates 2.7 ns more.
 
 2. Source side
 --------------
@@ -159,6 +210,33 @@ come from its own development decks with an rhigh stand-in for the divider.
    drain. At the fast corner the worst oxide figure fell from 3.46 to 2.76 V and the worst drain figure to
    2.76 V, with vdda_lost 0.23 nA, and GN still falls in 17.9 ns (21.8 ns before); at the slow corner 1.75 and
    2.29 V, with GN falling in 114 ns as before (`signoff sim ... stress` and `start`, schematic).
+
+2.13 Hot leakage of the idle blocks
+   The current row was held at the typical corner alone. At the fast corner the power bench read 237.2 nA, and
+   at tt, 1.2 V and 105 C 67.5 nA. A deck of the core alone with one VDDA source a block, EN and FIRE low
+   (schematic, by hand with ngspice) put the idle current at the fast corner at 114 nA in the latch, 45.8 nA in
+   the level shifter, 19.5 nA in the mux's select inverters and 11.9 nA in the hysteresis buffer, against
+   1.5 nA in the comparator and 0.6 nA in the replica. In the level shifter 38 nA of it was gate current of the
+   thin-oxide MOS capacitor XCYG (4/2 um), whose gate sits at VDDA between samples, and 4.7 nA the off XMKB.
+   A longer channel does not cure the thin-oxide NMOS in this kit: at ff and 105 C it passes 3.7 nA/um off at
+   0.13 um, 19.7 at 0.3 um and 25 at 0.5 um, while the PMOS falls from 8.2 to 0.43 nA/um between 0.13 and
+   1 um. sg13_hv devices pass 0.03 to 0.06 nA/um. The latch's logic, the mux's select inverters, the
+   hysteresis buffer and the level shifter's EN inverter are now sg13_hv transistors, the output inverters'
+   NMOS reach VSS through an sg13_hv foot on FIRE, XCYG and XCYB are 100 fF MIM capacitors and XMKG and XMKB
+   are 0.5/1 um. The idle current at the fast corner fell to 8.5 nA in the same deck (level shifter 0.50, mux
+   2.35, hysteresis 0.09, comparator 1.48, replica 0.64, latch with its DEC load 3.44 nA), and the power bench
+   on the schematic gave 29.17 nA at typical, 19.34 at slow, 51.25 at fast and 35.53 at typical with 105 C.
+   The power bench now runs the core with EN and FIRE from kit buffers at the sequencer's timing instead of
+   the whole monitor, since the sequencer's power is the flow's figure: at the fast corner it gave 51.25 nA
+   against 51.42 nA from the whole monitor (schematic) in 8 s instead of 82 s. Its rows current_corners and
+   current_hot hold 60 nA at every corner and at typical with 105 C.
+
+2.14 What a sample puts back on the reference
+   REFI's kick at EN reaches VREF through the replica string, and the 20 kohm and 2 pF of the bench's
+   reference source turn it into a dip of VREF. With the floating tail of item 1.10 VREF fell by 0.37 mV
+   90 ns after EN and rose by 0.24 mV at 0.55 us at the typical corner (settle bench, schematic). With XM11
+   the settle bench reads @@VREF@@ (extracted, @@RUN@@). A reference of higher source impedance scales the
+   dip, and the datasheet states the source that the figures assume.
 
 3. Sequencer
 ------------
@@ -616,6 +694,28 @@ come from its own development decks with an rhigh stand-in for the divider.
    the state that each sample starts from, and the 50 ns step is kept throughout. The KLU solver
    took the same 2279 iterations in the same time.
 
+4.27 Errors and warnings in the bench logs
+   Every one-sample step of the sample deck printed "measure dec_second out of interval", because the deck
+   held measures at both samples' reading times while samples.py stops a one-sample step before the second.
+   samples.py writes its own measures for each step, so the deck now holds none. The logs of every bench at one
+   corner each, and the warnings of every log of the clean-clone CI run of 3936148, were read for the rest:
+
+   - "redefinition of .subckt rm_string, ignored" (twice a deck) and the same for sg13g2_buf_1 and
+     sg13g2_inv_1. signoff's netlist holds rm_string once for each block that uses it and the kit cells that a
+     bench lists, and the command benches include the kit's cell library after it. Every copy is the same
+     text, and ngspice keeps the first.
+   - An r3_cmc "voltage is greater than specified by vmax" warning for sections of the replica strings, 699
+     times in the model bench's comparator deck at the slow corner and twice in the stress deck at the slow
+     corner. Each lies between the start of an operating point and its solution, none in a transient
+     (counted over that run's logs). In the comparator deck the operating point fails gmin and
+     source stepping at -40 C and ngspice's transient fallback finds it, so the warnings come from the
+     stepping's trial points. That deck powers VDDA up from 0 V with no level shifter, and its two replica
+     strings and their mux trees float at the operating point. Holding VDDA up from the start made it worse
+     (2588 warnings), so the cause is not cured. The bench's figures come from its transients.
+   - signoff notes in the comparator, trim mux and hysteresis benches of the drawn blocks, at the slow corner,
+     that an operating point converged only by ngspice's transient fallback. Those decks power up from 0 V
+     too, and their figures come from the transient after it.
+
 5. Corner crossings
 -------------------
 
@@ -680,7 +780,24 @@ come from its own development decks with an rhigh stand-in for the divider.
    clean-clone CI run of commit e2cd028. The patch now draws the wrong phase in the layout script as well, and
    the fault's build command redraws the block in the copy; the hysteresis row then reads -92.5, -92.5 and
    -91.5 mV at typical, slow and fast (`signoff run signoff/rousemon.toml --only faults`, stopped after the
-   fault's own runs, before its verdict).
+   fault's own runs, before its verdict). The whole monitor's hysteresis row caught it in every CI run up to
+   commit 3936148 (-93.2, -91.8 and -92.2 mV in the run of 66816f4), but its three runs held the fault stage
+   for 309 s with most cores idle. The fault is now planted in the switch's own configuration,
+   signoff/rm_hyst.toml, against its row ron_share, which reads the open switch instead of the closed one: 34780,
+   42592 and 20699% against 2% at typical, slow and fast (`signoff run signoff/rm_hyst.toml` on a patched copy),
+   and the configuration's fault check passes in 18 s.
+
+6.5 Thick-oxide logic in the drawn blocks
+   The latch, the mux's select inverters and the hysteresis buffer of item 2.13 are drawn again from the
+   kit's nmosHV and pmosHV PCells, and the comparator gains XM11 beside its EN inverter. The latch is one row
+   with the thin-oxide output inverters in a gap of the thick-oxide region at its centre, its two halves
+   mirror images about the axis (extracted OPB and ONB 2.593 and 2.586 fF, DEC and DECB 6.940 and 6.930 fF),
+   on 240.78 um2 instead of 183 um2. Its tail cut at the slow corner takes 30.62 ns instead of 16.46 ns,
+   against 50 ns, because the thick-oxide gates are slow at 1.08 V and -40 C. The mux keeps its gate array
+   unchanged, with every node total of the array within 1 aF of the earlier extraction, on the same 575 um2.
+   The hysteresis switch grows from 49.3 to 59.3 um2, since the n-well of a thick-oxide PMOS keeps 0.62 um
+   from the NMOS inside ThickGateOx. Each block's configuration passes DRC, LVS and its row
+   (`signoff run signoff/NAME.toml` for each block, extracted).
 
 7. Model
 --------

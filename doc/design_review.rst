@@ -12,7 +12,9 @@ The plan was reviewed twice before design work, by reading the specification, th
 files; neither review ran a simulation. Each finding below gives the failing case, its severity, the change it
 caused and the bench or test that now covers it. Findings R1 to R12 come from the first review and S1 to S3 from
 the second. T1 to T5 come from a review of the first transistor cut, which read its netlists, benches and the logs
-of a clean-clone CI run and reran single decks.
+of a clean-clone CI run and reran single decks. D1 to D5 come from a review of the drawn core, which read the
+netlists, the comparator's layout script and extracted netlists, the benches and the design notes, and ran
+single benches at the configuration's tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,45 @@ of a clean-clone CI run and reran single decks.
        source falls: 2.49 V at the crossing.
      - stress at that crossing, in the crossings configuration run by make crossings: 2.780 V at most there
        after the second cascode of the GN leg (schematic, design notes, section 5).
+   * - D1
+     - The current row was held at the typical corner alone. At the fast corner the power bench gave 237.2 nA
+       (198.5 nA from VDDA), and 67.5 nA at tt, 1.2 V and 105 C. Between samples the latch's kit cells leaked
+       111 nA at the fast corner, the level shifter 46 nA, the mux's select inverters 19 nA and the
+       hysteresis buffer 12 nA.
+     - high
+     - The latch's logic, the select inverters, the hysteresis buffer and the level shifter's EN inverter are
+       sg13_hv transistors, the output inverters reach VSS through an sg13_hv foot on FIRE, the level
+       shifter's thin-oxide MOS capacitors (38 nA of gate current) are MIM capacitors and XMKG and XMKB are
+       0.5/1 um. The drawn blocks were redrawn (design notes, items 2.13 and 6.5).
+     - power at every corner and at typical with 105 C, rows current_corners and current_hot of the
+       project's own, at most 60 nA; the locked row current at typical as before.
+   * - D2
+     - The replica mux carried no junction areas and took the drawn mux's node totals to ground, couplings
+       between neighbours on the selected path included, so REFI carried about 2.6 fF more than TAP. TAP less
+       REFI moved by +1.2 mV from before FIRE to 2 ns after it at the typical corner.
+     - medium
+     - The replica has the drawn mux's junctions, and on its code-8 path the neighbour couplings are coupling
+       capacitors (design notes, item 1.11).
+     - kick prints diff_early_mv at every corner, row kick_early of the project's own, at most 1 mV.
+   * - D3
+     - The settling row measured TAP alone on the first sample, while the comparator sees TAP less REFI. The
+       keeper's turn-on at EN drew its channel charge from the floating tail, which fell to -1.4 V at the
+       slow corner (2.1 V across the input devices' oxide) and kicked REFI by -80 mV.
+     - medium
+     - XM11 holds the tail at VSS between samples and sinks the keeper's charge at EN: the tail stops near
+       -0.5 V and REFI's dip falls to about 33 mV (design notes, item 1.10).
+     - settle at every corner, TAP less REFI 10 ns before FIRE on a second sample against its value 30 us
+       later, row settle_diff of the project's own, at most 200 uV.
+   * - D4
+     - The extracted blocks were joined with no wiring between them.
+     - medium
+     - rousemon_core carries estimates on OP, ON, TAILB, RST, TAP, REFI and DEC and 0.4 fF from TAILB to each
+       output, until its top level is drawn.
+     - decide at the slow corner with the estimates and with them on OP alone (design notes, item 1.12):
+       31.20 and 30.43 ns, trip points 2.8971 and 2.9164 V.
+   * - D5
+     - The datasheet gave the reference's 20 kohm and 2 pF only as a bench condition, and not what a sample
+       puts back on a shared reference.
+     - medium
+     - The datasheet states the source that the figures assume and the disturbance per sample (section 5).
+     - settle prints VREF's largest fall and rise before FIRE at every corner (vref_dip_mv, vref_rise_mv).

@@ -326,6 +326,19 @@ box(METAL1, INVERTER_X + 0.58, SWITCH_Y + 0.3, INVERTER_X + 0.74, 7.8)
 box(POLY, INVERTER_X + 0.51, 7.65, INVERTER_X + 0.81, KEEPER_Y)
 via(POLY, METAL1, INVERTER_X + 0.66, 7.8)
 
+# tail clamp, beside the EN inverter's NMOS
+clamp_x = INVERTER_X + 1.3                                                  # XM11
+place(lower, clamp_x, lower_y)
+clamp_gate = gates(lower, clamp_x, lower_y)[0]
+clamp_centre = (clamp_gate[0] + clamp_gate[2]) / 2
+box(POLY, clamp_gate[0], clamp_gate[3] - 0.05, clamp_gate[2], 5.2)
+via(POLY, METAL1, clamp_centre, 5.05)
+box(METAL1, INVERTER_X + 0.58, 4.9, clamp_centre + 0.15, 5.2)
+box(METAL1, clamp_x + 0.07, GAP_TAP[1], clamp_x + 0.23, lower_y + 0.1)
+via(METAL1, METAL2, clamp_x + 0.7, lower_y + 0.15)
+box(METAL2, -0.1, lower_y + 0.05, clamp_x + 0.8, lower_y + 0.25)
+via(METAL2, METAL3, 0, lower_y + 0.15)
+
 # ------------------------------------------------------------------------------
 # minimum metal area
 # ------------------------------------------------------------------------------

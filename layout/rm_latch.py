@@ -5,7 +5,6 @@ import os
 
 import pya
 
-STDCELL_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 OUT = "build/layout/rm_latch.gds"
 
 # ------------------------------------------------------------------------------
@@ -13,8 +12,10 @@ OUT = "build/layout/rm_latch.gds"
 # ------------------------------------------------------------------------------
 ACTIV    = (1, 0)
 POLY     = (5, 0)
+CONT     = (6, 0)
 PSD      = (14, 0)
 NWELL    = (31, 0)
+THICKOX  = (44, 0)
 METAL1   = (8, 0)
 VIA1     = (19, 0)
 METAL2   = (10, 0)
@@ -26,13 +27,10 @@ TEXT     = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 GRID     = 0.005
 VIA      = 0.19
 ENC_END  = 0.05      # via enclosure at the line ends
-ENC_SIDE = 0.005
 MX_WIDTH = 0.2
 MX_LEAST = 0.75      # Metal2 and Metal3 least length at 0.2 um width (0.144 um2 area)
-
-ROW_HEIGHT = 3.78
-RAIL_HALF  = 0.22
-WELL_LOW   = 1.75    # n-well edge of the kit cells
+COLUMN   = 0.43      # Metal2 stub pitch
+MX_PITCH = 0.41      # least pitch of two 0.2 um Metal2 lines
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -58,16 +56,17 @@ def label(metal, name, x1, y1, x2, y2):
     top.shapes(layer(TEXT[metal])).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-def place(cell, x, y, mirror=False):
-    rotation = pya.DTrans.M90 if mirror else pya.DTrans.R0
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
+cells = {}
 
 
 def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"PCell {name} not found; is KLAYOUT_PATH set to the kit's klayout folder?")
-    return cell
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"PCell {name} not found; is KLAYOUT_PATH set to the kit's klayout folder?")
+        cells[key] = cell
+    return cells[key]
 
 
 def via1(x, y):
@@ -78,182 +77,273 @@ def via1(x, y):
 def via2(x, y):
     half = VIA / 2
     box(VIA2, x - half, y - half, x + half, y + half)
-    box(METAL3, x - half - ENC_END, y - MX_WIDTH / 2, x + half + ENC_END, y + MX_WIDTH / 2)
+
+
+def tap(x1, y1, x2, y2, substrate):
+    """Activ strip with a row of contacts, P+ on the substrate or N+ in the well."""
+    box(ACTIV, x1, y1, x2, y2)
+    if substrate:
+        box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    count = int((x2 - x1 - 0.14 - 0.16) / 0.34) + 1
+    left = (x1 + x2 - (count - 1) * 0.34 - 0.16) / 2
+    for index in range(count):
+        x = left + index * 0.34
+        box(CONT, x, (y1 + y2) / 2 - 0.08, x + 0.16, (y1 + y2) / 2 + 0.08)
 
 
 # ------------------------------------------------------------------------------
-# kit cells, one abutted row
+# one half or one gate, drawn in its own coordinates
 # ------------------------------------------------------------------------------
-library = pya.Layout()
-library.read(STDCELL_GDS)
-kit = {}
-for name in ("sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_nor3_1", "sg13g2_inv_1", "sg13g2_dlygate4sd3_1"):
-    kit[name] = layout.create_cell(name)
-    kit[name].copy_tree(library.cell(name))
+# A frame maps a local x to the block, x0 + side * x, so that side -1 draws the
+# mirror image. The two halves that carry OP and ON are one frame each.
+class Frame:
+    def __init__(self, x0, side=1):
+        self.x0, self.side = x0, side
 
-WIDTH = {"sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_nor3_1": 2.40, "sg13g2_inv_1": 1.44,
-         "sg13g2_dlygate4sd3_1": 4.32}
+    def x(self, local):
+        return self.x0 + self.side * local
 
-# via points of the cell pins, cell coordinates
-PINS = {
-    "sg13g2_nand2_1":       {"Y": (0.96, 2.60), "A": (1.435, 1.685), "B": (0.475, 1.685)},
-    "sg13g2_nor2_1":        {"Y": (1.00, 0.90), "A": (0.515, 1.685), "B": (1.42, 1.685)},
-    "sg13g2_nor3_1":        {"Y": (1.105, 2.52), "A": (0.48, 1.685), "B": (1.44, 1.685), "C": (1.92, 1.685)},
-    "sg13g2_inv_1":         {"Y": (0.97, 2.40), "A": (0.47, 1.685)},
-    "sg13g2_dlygate4sd3_1": {"X": (3.84, 2.60), "A": (0.60, 1.745)},
-}
+    def box(self, spec, x1, y1, x2, y2):
+        box(spec, self.x(x1), y1, self.x(x2), y2)
 
-# instance, cell, pin nets in the schematic's order
-ROW = [
-    ("XDEC",   "sg13g2_nand2_1",       {"Y": "DEC",   "A": "ONB",   "B": "DECB"}),
-    ("XDONEN", "sg13g2_nor2_1",        {"Y": "DONE_ON", "A": "ONB", "B": "DECB"}),
-    ("XARM",   "sg13g2_nor3_1",        {"Y": "ARM",   "A": "DONE_ON", "B": "DONE_OP", "C": "CUT"}),
-    ("XDONEP", "sg13g2_nor2_1",        {"Y": "DONE_OP", "A": "OPB", "B": "DEC"}),
-    ("XDECB",  "sg13g2_nand2_1",       {"Y": "DECB",  "A": "OPB",   "B": "DEC"}),
-    ("XCUT",   "sg13g2_nor2_1",        {"Y": "CUT",   "A": "FIREB", "B": "ARM"}),
-    ("XFIREB", "sg13g2_inv_1",         {"Y": "FIREB", "A": "FIRE"}),
-    ("XFIRED", "sg13g2_inv_1",         {"Y": "FIRED", "A": "FIREB"}),
-    ("XTAILB", "sg13g2_nand2_1",       {"Y": "TAILB", "A": "FIRED", "B": "ARM"}),
-    ("XRST",   "sg13g2_nand2_1",       {"Y": "RST",   "A": "FIRE",  "B": "CUTB"}),
-    ("XCUTB",  "sg13g2_inv_1",         {"Y": "CUTB",  "A": "CUTD"}),
-    ("XCUTD",  "sg13g2_dlygate4sd3_1", {"X": "CUTD",  "A": "CUT"}),
-]
+    def place(self, cell, x, y):
+        if self.side > 0:
+            trans = pya.DTrans(self.x(x), y)
+        else:
+            trans = pya.DTrans(pya.DTrans.M90, self.x(x), y)
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
 
 # ------------------------------------------------------------------------------
-# output inverters
+# rows
 # ------------------------------------------------------------------------------
-# Inverter A (XM1, XM2) takes OP; inverter B (XM3, XM4) is its mirror image
-# about AXIS, so that OP and ON see the same gate, overlap and wiring load.
-XA     = 0.50
-AXIS   = XA + 1.33     # drains 0.34 um apart on Metal1
-Y_NMOS = 0.70
-Y_PMOS = 2.60
-Y_GATE = 1.84
-X_ROW  = 2 * AXIS - XA + 0.50
+# NMOS tops and PMOS bottoms are aligned, so that every gate has the same
+# channel between the rows. The channel holds, from the bottom, the bar that
+# joins NMOS drains, the gate contacts and the bar that joins PMOS drains.
+Y_VSS     = 0.0
+Y_NTOP    = 1.6
+Y_NBAR    = Y_NTOP + 0.28     # bar centres 0.18 um clear of the source strips
+Y_GATE    = Y_NTOP + 0.74
+Y_PBAR    = Y_NTOP + 1.20
+Y_PBOT    = Y_NTOP + 1.48
+Y_WELL    = Y_NTOP + 0.74     # n-well edge, 0.62 um or more from both rows (NW.c1, NW.d1)
+Y_PSD     = (Y_PBOT - 0.40, Y_PBOT + 1.80 + 0.40)      # pSD.i1 about the tallest PMOS
+Y_NTAP    = (Y_PSD[1] + 0.07, Y_PSD[1] + 0.37)
+Y_VDDA    = sum(Y_NTAP) / 2
+Y_TOP     = Y_NTAP[1] + 0.62  # NW.e1
+RAIL_HALF = 0.22
+GAP       = 0.25              # Activ gap between neighbouring gates
 
-pmos = pcell("pmos", w="0.15u", l="0.5u", ng="1")     # XM1, XM3: long and narrow for 2.5 uA crowbar
-nmos = pcell("nmos", w="0.3u", l="0.5u", ng="1")      # XM2, XM4: threshold near 0.44 V
-gate_contact = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+# strip pitch of single-finger devices that share their diffusion
+STRIP = 0.38
+
+rail_strips = {"VSS": [], "VDDA": []}
+pins = {}
 
 
-def inverter(sign, input_name):
-    """Draws one inverter. A sign of -1 draws the mirror image about AXIS."""
-    def x(offset):
-        return XA + offset if sign > 0 else 2 * AXIS - XA - offset
+def pin(net, x, y):
+    pins.setdefault(net, []).append((x, y))
 
-    mirror = sign < 0
-    place(nmos, x(0.0), Y_NMOS, mirror)
-    place(pmos, x(-0.03), Y_PMOS, mirror)      # gate centres line up with the NMOS
 
-    # gate poly and its contact
-    box(POLY, x(0.34), Y_NMOS + 0.47, x(0.84), Y_PMOS - 0.095)
-    place(gate_contact, x(0.59), Y_GATE)
-    box(METAL1, x(0.43), Y_GATE - 0.16, x(0.75), Y_GATE + 0.16)
-    via1(x(0.59), Y_GATE)
-    box(METAL2, x(0.39), Y_GATE - 0.20, x(0.79), Y_GATE + 0.20)
-    label(METAL2, input_name, x(0.39), Y_GATE - 0.20, x(0.79), Y_GATE + 0.20)
+def gate_contact(frame, column, net=None):
+    frame.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), column, Y_GATE)
+    frame.box(METAL1, column - 0.13, Y_GATE - 0.18, column + 0.13, Y_GATE + 0.18)
+    if net:
+        pin(net, frame.x(column), Y_GATE)
+
+
+def row(frame, name, x, bottom, w, l, count):
+    """Single-finger devices sharing their diffusion, left to right. Returns strip centres and gate edges."""
+    cell = pcell(name, w=f"{w}u", l=f"{l}u", ng="1")
+    for index in range(count):
+        frame.place(cell, x + index * (l + STRIP), bottom)
+    strips = [x + 0.15 + index * (l + STRIP) for index in range(count + 1)]
+    gates = [(x + 0.34 + index * (l + STRIP), x + 0.34 + index * (l + STRIP) + l) for index in range(count)]
+    return strips, gates
+
+
+def width(count, l):
+    return 0.68 + count * l + (count - 1) * STRIP
+
+
+def logic(frame, x, kind, output, inputs, wn, wp, ln=0.45, lp=0.4):
+    """An inverter, NAND2 or NOR with its output on the left strip of both rows. Returns its right edge."""
+    count = len(inputs)
+    n_strips, n_gates = row(frame, "nmosHV", x, Y_NTOP - wn, wn, ln, count)
+    p_strips, p_gates = row(frame, "pmosHV", x, Y_PBOT, wp, lp, count)
+    if kind == "nand":
+        n_nets = [output, None, "VSS"]
+        p_nets = [output, "VDDA", output]
+    elif kind == "nor":
+        n_nets = [output if index % 2 == 0 else "VSS" for index in range(count + 1)]
+        p_nets = [output] + [None] * (count - 1) + ["VDDA"]
+    else:
+        n_nets, p_nets = [output, "VSS"], [output, "VDDA"]
+
+    # output on the left strip of both rows, further drains joined by a bar
+    frame.box(METAL1, x + 0.04, Y_NTOP - wn, x + 0.26, Y_PBOT + wp)
+    pin(output, frame.x(x + 0.15), Y_GATE)
+    drains = [strip for strip, net in list(zip(n_strips, n_nets))[1:] if net == output]
+    for strip in drains:
+        frame.box(METAL1, strip - 0.08, Y_NTOP - 0.10, strip + 0.08, Y_NBAR)
+    if drains:
+        frame.box(METAL1, x + 0.04, Y_NBAR - 0.10, drains[-1] + 0.08, Y_NBAR + 0.10)
+    drains = [strip for strip, net in list(zip(p_strips, p_nets))[1:] if net == output]
+    for strip in drains:
+        frame.box(METAL1, strip - 0.08, Y_PBAR, strip + 0.08, Y_PBOT + 0.10)
+    if drains:
+        frame.box(METAL1, x + 0.04, Y_PBAR - 0.10, drains[-1] + 0.08, Y_PBAR + 0.10)
 
     # sources to the rails
-    box(METAL1, x(0.07), -RAIL_HALF, x(0.23), Y_NMOS + 0.30)
-    box(METAL1, x(0.04), Y_PMOS + 0.02, x(0.20), ROW_HEIGHT)
+    for strip, net in zip(n_strips, n_nets):
+        if net == "VSS":
+            rail_strips["VSS"].append((frame.x(strip), Y_NTOP - wn))
+    for strip, net in zip(p_strips, p_nets):
+        if net == "VDDA":
+            rail_strips["VDDA"].append((frame.x(strip), Y_PBOT + wp))
 
-    # joined drains
-    box(METAL1, x(0.94), Y_NMOS, x(1.16), Y_PMOS + 0.28)
-    return x(1.05)
+    # gates, each joined through the channel to one contact
+    column = x + 0.15
+    for (n_low, n_high), (p_low, p_high), net in zip(n_gates, p_gates, inputs):
+        low, high = min(n_low, p_low), max(n_high, p_high)
+        frame.box(POLY, low, Y_NTOP + 0.18, high, Y_PBOT - 0.18)
+        column = min(max(low + 0.15, column + COLUMN + 0.015), high - 0.15)
+        gate_contact(frame, column, net)
+    return x + max(width(count, ln), width(count, lp))
 
-
-drain_a = inverter(+1, "OP")
-drain_b = inverter(-1, "ON")
 
 # ------------------------------------------------------------------------------
-# rails, taps and wells
+# output inverters and their feet
 # ------------------------------------------------------------------------------
-x = X_ROW
-pins = {}
-for instance, cell, nets in ROW:
-    place(kit[cell], x, 0.0)
-    for pin, net in nets.items():
-        px, py = PINS[cell][pin]
-        pins.setdefault(net, []).append((x + px, py))
-    x += WIDTH[cell]
-X_END = x
+# The half that takes ON is drawn in the frame of the right side, and the half
+# that takes OP is its mirror image about x = 0, so that OP and ON, and OPB and
+# ONB, see the same devices, overlap and wiring.
+THIN_X  = 0.20                       # thin NMOS left edge, drains 0.46 um apart
+FOOT_X  = THIN_X + 1.75              # TGO.b from the thin PMOS, TGO.a about the foot
+THICK_X = FOOT_X - 0.27              # edge of the thick-oxide region
+NAND_X  = FOOT_X + 1.13 + 0.21
 
-pins["OPB"].insert(0, (drain_a, 0.85))
-pins["ONB"].insert(0, (drain_b, 0.85))
 
-# Taps under both rails beside the inverters, as in the kit cells, so every
-# device of the block has its well or substrate tie within 2 um.
-section = X_ROW - 0.30
-ptap = pcell("ptap1", w=f"{section:.2f}u", l="0.3u")
-place(ptap, 0.0, -0.15)
-# join the kit cells' pSD (pSD.b)
-box(PSD, section, -0.18, X_ROW, 0.18)
-box(PSD, 2 * AXIS - XA, Y_PMOS - 0.225, X_ROW, Y_PMOS + 0.525)
-ntap = pcell("ntap1", w=f"{section:.2f}u", l="0.52u")      # 0.52 um keeps its n buried layer 1 um wide
-place(ntap, 0.0, ROW_HEIGHT - 0.26)
-box(NWELL, -0.40, WELL_LOW, X_ROW, ROW_HEIGHT + 0.53)
-box(METAL1, 0.0, ROW_HEIGHT - RAIL_HALF, X_ROW, ROW_HEIGHT + RAIL_HALF)
+def half(side, inp, out, dec, decb, done):
+    frame = Frame(0.0, side)
 
-# Substrate ring on VSS around the whole block. It collects the current that the
-# switching kit cells inject before it reaches the comparator's input wells.
-RING      = 0.30
-RING_GAP  = 0.45
-ring_x1   = -0.40 - RING_GAP - RING
-ring_x2   = X_END + 0.24 + RING_GAP
-ring_y1   = -0.15 - RING_GAP - RING
-ring_y2   = ROW_HEIGHT + 0.53 + RING_GAP
-ring_span = ring_x2 + RING - ring_x1
-ring_rise = ring_y2 - ring_y1 - RING - 0.20
-bottom = pcell("ptap1", w=f"{ring_span:.2f}u", l=f"{RING:.2f}u")
-side   = pcell("ptap1", w=f"{RING:.2f}u", l=f"{ring_rise:.2f}u")
-place(bottom, ring_x1, ring_y1)
-place(bottom, ring_x1, ring_y2)
-place(side, ring_x1, ring_y1 + RING + 0.10)
-place(side, ring_x2, ring_y1 + RING + 0.10)
+    # XM3 or XM1 over XM4 or XM2, gate centres lined up
+    frame.place(pcell("nmos", w="0.3u", l="0.5u", ng="1"), THIN_X, Y_NTOP - 0.3)
+    frame.place(pcell("pmos", w="0.15u", l="0.5u", ng="1"), THIN_X - 0.03, Y_PBOT)
+    frame.box(POLY, THIN_X + 0.34, Y_NTOP + 0.18, THIN_X + 0.84, Y_PBOT - 0.105)
+    gate_contact(frame, THIN_X + 0.59)
+    via1(frame.x(THIN_X + 0.59), Y_GATE)
+    x1, x2 = sorted((frame.x(THIN_X + 0.49), frame.x(THIN_X + 0.69)))
+    box(METAL2, x1, Y_GATE - 0.375, x2, Y_GATE + 0.375)
+    label(METAL2, inp, x1, Y_GATE - 0.375, x2, Y_GATE + 0.375)
+    port_columns.append(frame.x(THIN_X + 0.59))
 
-# Close the ring corners. The pieces stay 0.1 um apart, so that their contact
-# rows keep the contact spacing.
-for rx in (ring_x1, ring_x2):
-    for gap_y in (ring_y1 + RING, ring_y2 - 0.10):
-        box(ACTIV, rx, gap_y - 0.05, rx + RING, gap_y + 0.15)
-        box(PSD, rx - 0.03, gap_y - 0.05, rx + RING + 0.03, gap_y + 0.15)
-    box(METAL1, rx + 0.07, ring_y1 + 0.02, rx + RING - 0.07, ring_y1 + RING + 0.25)
-    box(METAL1, rx + 0.07, ring_y2 - 0.25, rx + RING - 0.07, ring_y2 + 0.28)
+    # joined drains, source up to VDDA
+    frame.box(METAL1, THIN_X + 0.03, Y_NTOP - 0.3, THIN_X + 0.25, Y_PBOT + 0.28)
+    pin(out, frame.x(THIN_X + 0.14), Y_GATE)
+    rail_strips["VDDA"].append((frame.x(THIN_X + 1.06), Y_PBOT + 0.28))
 
-box(METAL1, ring_x1 + 0.07, -RAIL_HALF, ring_x2 + RING - 0.07, RAIL_HALF)
-label(METAL1, "VSS", 0.0, -RAIL_HALF, 0.40, RAIL_HALF)
-label(METAL1, "VDDA", 0.0, ROW_HEIGHT - RAIL_HALF, 0.40, ROW_HEIGHT + RAIL_HALF)
+    # thick-oxide foot on FIRE, source on VSS
+    frame.place(pcell("nmosHV", w="1u", l="0.45u", ng="1"), FOOT_X, Y_NTOP - 1.0)
+    frame.box(METAL1, THIN_X + 0.95, Y_NTOP - 0.27, FOOT_X + 0.23, Y_NTOP - 0.03)
+    frame.box(POLY, FOOT_X + 0.34, Y_NTOP + 0.18, FOOT_X + 0.79, Y_GATE + 0.15)
+    gate_contact(frame, FOOT_X + 0.565, "FIRE")
+    rail_strips["VSS"].append((frame.x(FOOT_X + 0.98), Y_NTOP - 1.0))
+
+    # decision latch NAND and done NOR
+    right = logic(frame, NAND_X, "nand", dec, [out, decb], 0.6, 0.6)
+    return logic(frame, right + GAP, "nor", done, [decb, out], 0.3, 1.2)
+
+
+port_columns = []
+half_right = half(+1, "ON", "ONB", "DEC", "DECB", "DONE_ON")
+half(-1, "OP", "OPB", "DECB", "DEC", "DONE_OP")
+
+# ------------------------------------------------------------------------------
+# remaining logic, one row left of the OP half
+# ------------------------------------------------------------------------------
+# kind, output, inputs in the schematic's order of series devices, NMOS and PMOS width, lengths
+LOGIC = [
+    ("nand", "RST",   ["FIRE", "CUTB"],               0.6, 0.6),
+    ("inv",  "CUTB",  ["CUTD"],                       0.3, 0.6),
+    ("inv",  "CUTD",  ["CUTX"],                       0.3, 0.3, 2.0, 2.0),
+    ("inv",  "CUTX",  ["CUT"],                        0.3, 0.3, 2.0, 2.0),
+    ("nand", "TAILB", ["FIRED", "ARM"],               0.6, 0.6),
+    ("inv",  "FIRED", ["FIREB"],                      0.3, 0.6),
+    ("inv",  "FIREB", ["FIRE"],                       0.3, 0.6),
+    ("nor",  "CUT",   ["ARM", "FIREB"],               0.3, 1.2),
+    ("nor",  "ARM",   ["CUT", "DONE_OP", "DONE_ON"],  0.3, 1.8),
+]
+
+
+def logic_width(entry):
+    count, lengths = len(entry[2]), entry[5:] or (0.45, 0.4)
+    return max(width(count, lengths[0]), width(count, lengths[1]))
+
+
+x = -half_right - sum(logic_width(entry) + GAP for entry in LOGIC)
+X_LEFT = x
+for entry in LOGIC:
+    kind, output, inputs, wn, wp, *lengths = entry
+    x = logic(Frame(0.0), x, kind, output, inputs, wn, wp, *lengths) + GAP
+X_RIGHT = half_right
+
+# ------------------------------------------------------------------------------
+# rails, ties, wells and implants
+# ------------------------------------------------------------------------------
+box(METAL1, X_LEFT, Y_VSS - RAIL_HALF, X_RIGHT, Y_VSS + RAIL_HALF)
+box(METAL1, X_LEFT, Y_VDDA - RAIL_HALF, X_RIGHT, Y_VDDA + RAIL_HALF)
+for x, y in rail_strips["VSS"]:
+    box(METAL1, x - 0.08, Y_VSS, x + 0.08, y + 0.1)
+for x, y in rail_strips["VDDA"]:
+    box(METAL1, x - 0.08, y - 0.1, x + 0.08, Y_VDDA)
+label(METAL1, "VSS", X_LEFT, Y_VSS - RAIL_HALF, X_LEFT + 0.40, Y_VSS + RAIL_HALF)
+label(METAL1, "VDDA", X_LEFT, Y_VDDA - RAIL_HALF, X_LEFT + 0.40, Y_VDDA + RAIL_HALF)
+
+# Ties stop 0.27 um short of each thick-oxide edge (TGO.a, TGO.b).
+for x1, x2 in ((X_LEFT, -THICK_X - 0.27), (-THICK_X + 0.27, THICK_X - 0.27), (THICK_X + 0.27, X_RIGHT)):
+    tap(x1, Y_VSS - 0.15, x2, Y_VSS + 0.15, substrate=True)
+    tap(x1, Y_NTAP[0], x2, Y_NTAP[1], substrate=False)
+
+box(NWELL, X_LEFT - 0.62, Y_WELL, X_RIGHT + 0.62, Y_TOP)
+box(PSD, X_LEFT - 0.18, Y_PSD[0], X_RIGHT + 0.18, Y_PSD[1])
+box(THICKOX, X_LEFT - 0.62, Y_VSS - 0.45, -THICK_X, Y_TOP)
+box(THICKOX, THICK_X, Y_VSS - 0.45, X_RIGHT + 0.62, Y_TOP)
 
 # ------------------------------------------------------------------------------
 # routing
 # ------------------------------------------------------------------------------
 # Every net runs on one Metal3 track over the row, and every pin reaches it by
-# a vertical Metal2 stub. The table keeps the Metal2 and Metal3 spacing of this
-# placement, and it must be redrawn by hand when a cell moves.
-TRACKS = [0.35 + 0.42 * index for index in range(9)]
-PORTS = {"DEC", "FIRE", "TAILB", "RST"}
-
-# OPB and ONB sit two tracks apart. Beside each other they coupled 1.9 fF, and
-# the falling side kicked the other through its weak 0.15 um pull-up.
-tracks = {
-    "OPB":     0,
-    "ONB":     2,
-    "ARM":     5,
-    "DONE_OP": 1,
-    "DONE_ON": 1,
-    "CUT":     2,
-    "DECB":    3,
-    "DEC":     4,
-    "FIRE":    0,
-    "CUTD":    0,
-    "FIREB":   1,
-    "CUTB":    1,
-    "FIRED":   1,
-    "TAILB":   3,
-    "RST":     3,
+# a vertical Metal2 stub in a column of its own. OPB and ONB share one track,
+# mirrored, below the gate contacts, where no stub of another net crosses it.
+# FIRE runs on over the ON half as well, so that the first track above both
+# halves is the same, and DEC and DECB lie above it.
+TRACKS = {
+    "OPB":     1.92,
+    "ONB":     1.92,
+    "FIRE":    3.18,
+    "DEC":     3.60,
+    "DECB":    4.02,
+    "DONE_ON": 4.44,
+    "DONE_OP": 4.02,
+    "CUT":     4.02,
+    "ARM":     1.08,
+    "FIREB":   1.92,
+    "FIRED":   1.50,
+    "CUTX":    1.92,
+    "CUTD":    1.08,
+    "CUTB":    1.92,
+    "TAILB":   2.76,
+    "RST":     2.76,
 }
-if set(tracks) != set(pins):
-    raise RuntimeError("the track table does not list every net of the row")
+PORTS = {"DEC", "FIRE", "TAILB", "RST"}
+if set(TRACKS) != set(pins):
+    raise RuntimeError(f"the track table and the pins differ: {sorted(set(TRACKS) ^ set(pins))}")
+
+columns = sorted([px for net in pins for px, _ in pins[net]] + port_columns)
+for left, right in zip(columns, columns[1:]):
+    if right - left < MX_PITCH - 1e-6:
+        raise RuntimeError(f"Metal2 columns at {left:.3f} and {right:.3f} um are too close")
 
 
 def stub(px, py, ty):
@@ -267,28 +357,22 @@ def stub(px, py, ty):
 def span(net):
     xs = [px for px, _ in pins[net]]
     low, high = min(xs) - VIA / 2 - ENC_END, max(xs) + VIA / 2 + ENC_END
-    if high - low < 1.0:
-        middle = (low + high) / 2
-        low, high = middle - 0.5, middle + 0.5
-    return low, high
+    return low, max(high, low + 1.0)
 
 
-# Both drain stubs take the union of their two lengths, so that OP and ON face
-# the same Metal2 although OPB and ONB run on different tracks.
-drain_stubs = [stub(*pins[net][0], TRACKS[tracks[net]]) for net in ("OPB", "ONB")]
-drain_low = min(low for _, low, _, _ in drain_stubs)
-drain_high = max(high for _, _, _, high in drain_stubs)
-
-for net, track in tracks.items():
-    ty = TRACKS[track]
+spans = {}
+for net, ty in TRACKS.items():
     low, high = span(net)
+    if net == "FIRE":
+        high = X_RIGHT - 0.3
+    for other, (other_low, other_high, other_y) in spans.items():
+        if other_y == ty and low < other_high + 0.21 and other_low < high + 0.21:
+            raise RuntimeError(f"{net} and {other} overlap on the track at {ty} um")
+    spans[net] = (low, high, ty)
     box(METAL3, low, ty - MX_WIDTH / 2, high, ty + MX_WIDTH / 2)
-    for index, (px, py) in enumerate(pins[net]):
+    for px, py in pins[net]:
         via1(px, py)
-        x1, y1, x2, y2 = stub(px, py, ty)
-        if net in ("OPB", "ONB") and index == 0:
-            y1, y2 = drain_low, drain_high
-        box(METAL2, x1, y1, x2, y2)
+        box(METAL2, *stub(px, py, ty))
         via2(px, ty)
     if net in PORTS:
         label(METAL3, net, low, ty - MX_WIDTH / 2, high, ty + MX_WIDTH / 2)

@@ -6,7 +6,6 @@ import os
 import pya
 
 CELL = "rm_trimmux"
-STDCELL_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LEVELS = 4
 
 layout = pya.Layout()
@@ -27,6 +26,7 @@ METAL2 = layout.layer(10, 0)
 VIA2 = layout.layer(29, 0)
 METAL3 = layout.layer(30, 0)
 NWELL = layout.layer(31, 0)
+THICKOX = layout.layer(44, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -46,10 +46,10 @@ def pin(layer, name, x1, y1, x2, y2):
     top.shapes(layout.layer(*TEXT[layer])).insert(text)
 
 
-def device(name, params, x, y):
-    """One PCell turned a quarter, so that its channel runs up the column."""
+def device(name, params, x, y, turn=pya.Trans.R90):
+    """One PCell, turned a quarter unless told, so that its channel runs up the column."""
     cell = layout.create_cell(name, "SG13_dev", params)
-    instance = top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R90, um(x), um(y))))
+    instance = top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(turn, um(x), um(y))))
     instance.flatten()
 
 
@@ -106,7 +106,7 @@ def ntap(x1, y1, x2, y2):
 PITCH_X = 6.2
 COLUMN_X = [3.2 + PITCH_X * level for level in range(LEVELS)]   # PMOS left edge
 PAIR_PITCH = 1.8
-ROW_Y = 1.0                                         # inverter row origin
+ROW_Y = 1.0                                         # top of the VSS bus
 FIRST_Y = ROW_Y + 5.4
 
 GAP = 0.62                                          # PMOS to NMOS, n-well rules
@@ -169,10 +169,6 @@ for level in range(LEVELS):
     for index in range(len(origins[level])):
         pair(level, index)
 
-# The PCells bring pin shapes of their own, which would read as unlabelled ports.
-for layer in (layout.layer(8, 2), layout.layer(5, 2), layout.layer(63, 0)):
-    top.shapes(layer).clear()
-
 # ------------------------------------------------------------------------------
 # taps, nodes and TAP
 # ------------------------------------------------------------------------------
@@ -200,22 +196,40 @@ for level in range(LEVELS):
 # ------------------------------------------------------------------------------
 # select inverters and lines
 # ------------------------------------------------------------------------------
-library = pya.Layout()
-library.read(STDCELL_GDS)
-inverter = layout.create_cell("sg13g2_inv_1")
-inverter.copy_tree(library.cell("sg13g2_inv_1"))
-
+# The inverter's devices are not turned, so that one gate runs up from the NMOS
+# over the VSS bus to the PMOS under the VDDA rail. Their origin keeps the
+# ThickGateOx 0.28 um clear of the ring beside level 0 (TGO.b asks 0.27).
+INVERTER_X = -1.6                                   # device origin, from the column
+NMOS_Y = ROW_Y + 0.6
+PMOS_Y = ROW_Y + 2.7
+GATE_Y = ROW_Y + 1.85                               # gate contact and TRIM via
+SB_Y = ROW_Y + 2.40                                 # drain to SB
 JUMPER_Y = ROW_Y + 4.85
 
 for level in range(LEVELS):
     x0 = COLUMN_X[level]
-    origin = x0 + TRIM_LEFT - 0.47
-    top.insert(pya.CellInstArray(inverter.cell_index(), pya.Trans(um(origin), um(ROW_Y))))
+    xi = x0 + INVERTER_X
     highest = max(origins[level]) + GATES[1] + 0.145
 
+    # thick-oxide pair
+    device("pmosHV", {"w": "0.6u", "l": "0.4u", "ng": "1"}, xi, PMOS_Y, pya.Trans.R0)
+    device("nmosHV", {"w": "0.3u", "l": "0.45u", "ng": "1"}, xi, NMOS_Y, pya.Trans.R0)
+    # One ThickGateOx box covers both devices, because their own boxes lie closer than TGO.e allows.
+    box(THICKOX, xi - 0.62, NMOS_Y - 0.52, xi + 1.70, PMOS_Y + 1.22)
+    box(NWELL, xi - 0.62, PMOS_Y - 0.62, x0 + 0.91, ROW_Y + 5.0)
+
+    # gate, sources and drains
+    box(POLY, xi + 0.34, NMOS_Y + 0.48, xi + 0.74, PMOS_Y - 0.18)
+    box(CONT, xi + 0.46, GATE_Y - 0.08, xi + 0.62, GATE_Y + 0.08)
+    box(METAL1, x0 + TRIM_LEFT - 0.145, GATE_Y - 0.13, xi + 0.67, GATE_Y + 0.13)
+    box(METAL1, xi + 0.07, ROW_Y, xi + 0.23, NMOS_Y + 0.3)
+    box(METAL1, xi + 0.07, PMOS_Y, xi + 0.23, ROW_Y + 3.56)
+    box(METAL1, xi + 0.85, NMOS_Y, xi + 1.06, PMOS_Y + 0.6)
+    box(METAL1, x0 + SB_LEFT - 0.145, SB_Y - 0.13, xi + 1.06, SB_Y + 0.13)
+
     # left lines from the inverter, right lines from the jumpers
-    via1(x0 + TRIM_LEFT, ROW_Y + 1.685)
-    via1(x0 + SB_LEFT, ROW_Y + 2.40)
+    via1(x0 + TRIM_LEFT, GATE_Y)
+    via1(x0 + SB_LEFT, SB_Y)
     box(METAL2, x0 + TRIM_LEFT - 0.1, 0.0, x0 + TRIM_LEFT + 0.1, highest)
     box(METAL2, x0 + SB_LEFT - 0.1, ROW_Y + 2.255, x0 + SB_LEFT + 0.1, highest)
     box(METAL2, x0 + SB_RIGHT - 0.1, JUMPER_Y - 0.145, x0 + SB_RIGHT + 0.1, highest)
@@ -228,10 +242,14 @@ for level in range(LEVELS):
     via2(x0 + TRIM_LEFT, JUMPER_Y)
     via2(x0 + TRIM_RIGHT, JUMPER_Y)
 
+# The PCells bring pin shapes of their own, which would read as unlabelled ports.
+for layer in (layout.layer(8, 2), layout.layer(5, 2), layout.layer(63, 0)):
+    top.shapes(layer).clear()
+
 # ------------------------------------------------------------------------------
 # supplies and guards
 # ------------------------------------------------------------------------------
-# VDDA rail over the inverters' own rails
+# VDDA rail
 rail_low, rail_high = ROW_Y + 3.56, ROW_Y + 4.00
 box(METAL1, COLUMN_X[0] + TRIM_LEFT - 0.47, rail_low, COLUMN_X[-1] + 0.5, rail_high)
 pin(METAL1, "VDDA", COLUMN_X[0] - 1.8, rail_low, COLUMN_X[0] - 1.4, rail_high)
@@ -240,7 +258,6 @@ for level, x0 in enumerate(COLUMN_X):
     # PMOS well, joined to the inverter's well over its own tie
     highest = max(origins[level]) + 1.63
     box(NWELL, x0 - 0.31, ROW_Y + 3.5, x0 + 0.91, highest)
-    box(NWELL, x0 + TRIM_LEFT - 0.71, ROW_Y + 3.5, x0 + 0.91, ROW_Y + 5.0)
     ntap(x0 - 0.1, ROW_Y + 4.3, x0 + 0.5, ROW_Y + 4.6)
     box(METAL1, x0 - 0.1, ROW_Y + 4.3, x0 + 0.5, ROW_Y + 4.6)
     box(METAL1, x0 + 0.1, rail_low, x0 + 0.3, ROW_Y + 4.3)
@@ -265,7 +282,7 @@ box(PSD, 0.37, 0.07, 0.73, RING_TOP + 0.33)
 box(PSD, RING_RIGHT - 0.03, 0.07, RING_RIGHT + 0.33, RING_TOP + 0.33)
 box(METAL1, 0.4, 0.1, 0.7, RING_TOP + 0.3)
 box(METAL1, RING_RIGHT, 0.1, RING_RIGHT + 0.3, RING_TOP + 0.3)
-box(METAL1, 0.4, 0.1, RING_RIGHT + 0.3, ROW_Y)     # joins the inverters' VSS rails
+box(METAL1, 0.4, 0.1, RING_RIGHT + 0.3, ROW_Y)     # VSS bus under the inverters
 pin(METAL1, "VSS", 1.0, 0.1, 1.4, 0.4)
 
 # ------------------------------------------------------------------------------

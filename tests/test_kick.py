@@ -7,22 +7,22 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import MeasureError, kick_figures, read_table  # noqa: E402
+from measure import MeasureError, interpolate, kick_figures, read_table  # noqa: E402
 
 FIRE = 100e-9
 END = 200e-9
 
 
-def waveform(tap_after=0.716, refi_after=0.700):
-    """TAP and REFI settled at 0.700 V, both stepped up 40 mV 1 ns after FIRE, split by 2 mV when the outputs
-    part 0.1 V at FIRE + 5 ns, then TAP at tap_after and REFI at refi_after."""
+def waveform(tap_after=0.716, refi_after=0.700, tap_step=0.040):
+    """TAP and REFI settled at 0.700 V, stepped up by tap_step and 40 mV 1 ns after FIRE, split by 2 mV when the
+    outputs part 0.1 V at FIRE + 5 ns, then TAP at tap_after and REFI at refi_after."""
     times = [index * 1e-9 for index in range(201)]
     tap, refi, plus, minus = [], [], [], []
     for time in times:
         if time < FIRE + 1e-9:
             tap.append(0.700), refi.append(0.700)
         elif time < FIRE + 5e-9:
-            tap.append(0.740), refi.append(0.740)
+            tap.append(0.700 + tap_step), refi.append(0.740)
         elif time < FIRE + 6e-9:
             tap.append(0.719), refi.append(0.721)
         else:
@@ -32,11 +32,29 @@ def waveform(tap_after=0.716, refi_after=0.700):
     return times, tap, refi, plus, minus
 
 
+def test_early_difference_keeps_its_sign():
+    above = kick_figures(*waveform(tap_step=0.0412), FIRE, END)
+    below = kick_figures(*waveform(tap_step=0.0385), FIRE, END)
+    assert above["diff_early_signed_mv"] == pytest.approx(1.2)
+    assert below["diff_early_signed_mv"] == pytest.approx(-1.5)
+    assert above["diff_early_mv"] == pytest.approx(1.2) and below["diff_early_mv"] == pytest.approx(1.5)
+
+
+def test_interpolation_between_points():
+    assert interpolate([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+    assert interpolate([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        interpolate([0.0, 1.0], [0.0, 1.0], 2.5)
+    with pytest.raises(MeasureError):
+        interpolate([], [], 0.0)
+
+
 def test_known_kick():
     figures = kick_figures(*waveform(), FIRE, END)
     assert figures["t_split_ns"] == pytest.approx(5.0)
     assert figures["cm_step_mv"] == pytest.approx(40.0)
     assert figures["diff_at_decision_mv"] == pytest.approx(-2.0)
+    assert figures["diff_early_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["peak_after_mv"] == pytest.approx(19.0)
     assert figures["peak_mv"] == pytest.approx(40.0)
 

@@ -36,6 +36,6 @@ def test_deck_steps_read_the_deck(tmp_path):
 
 
 def test_every_whole_deck_sets_both_steps():
-    for bench in ["trip", "ripple", "monitor", "power", "stress", "start", "kick"]:
+    for bench in ["trip", "ripple", "monitor", "power", "stress", "start", "kick", "settle"]:
         assert whole.deck_step(whole.BENCHES / f"{bench}.sp") > 0
         assert whole.deck_step(whole.BENCHES / f"{bench}.sp", "tstep") > 0
