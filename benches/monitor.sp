@@ -12,11 +12,12 @@ rousemon monitor function
 * the reset flag, a fall through the falling threshold to 2.75 V, a rise held
 * inside the hysteresis, a rise through the release threshold, and two held at
 * 3.15 V. Each threshold is crossed by a sample beyond its 30 mV band.
-* The analog blocks power up from zero, VDDA in 20 ns and the rail in 1 us,
-* while the sequencer sits in reset on VDDD. The operating point of the whole
-* circuit with every supply up did not converge at the slow corner.
+* VDDA and VDDD power up from zero in 20 ns and the rail in 1 us, and RST_N
+* holds the sequencer in reset until 2 us. With VDDD up at the start, every
+* method of the operating point failed at the slow corner once the idle logic
+* was thick-oxide.
 vdda    vdda    0  pwl(0 0 20n {vdd})
-vddd    vddd    0  {vdd}
+vddd    vddd    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3
 +       160u 3.3    161u 3.08   260u 3.08   261u 2.97

@@ -27,7 +27,14 @@ Engineering Innovations 9(2), 2021), section "Proposed structure", Fig. 3 and eq
 The source is the hazard. The comparator's well current and kickback land on a tap of about 1 Mohm that was
 switched on 2.5 us before. The reference input therefore sees a replica of the tap's network (rm_refin), so
 that matched charge acts in common mode, and a weak keeper holds the tail node during settling, so that FIRE
-moves it little.
+moves it little. Between samples a small NMOS holds the tail at VSS, and it takes up the keeper's channel charge
+when EN rises.
+
+The IP is idle 97% of the time, so its average current at 105 C is set by what leaks between samples. Thin-oxide
+devices in this kit leak several nA per um of width at the fast corner, and their gates pass current too. The
+latch's logic, the mux's select inverters, the hysteresis buffer and the level shifter's EN inverter are
+therefore built from sg13_hv transistors, and the core's idle current at the fast corner is about 8.5 nA
+(schematic).
 
 Every figure below names the run that made it and its source. "Extracted" means the whole analog core with the
 comparator, the latch, the trim mux and the hysteresis switch simulated from their extraction and the divider,

@@ -716,6 +716,16 @@ come from its own development decks with an rhigh stand-in for the divider.
      that an operating point converged only by ngspice's transient fallback. Those decks power up from 0 V
      too, and their figures come from the transient after it.
 
+4.28 Operating point of the whole circuit with thick-oxide logic
+   The first clean-clone CI run after the change of item 2.13 (commit 58bea9e) lost the monitor, trip and
+   ripple figures at the slow corner: at time zero, with VDDD up and VDDA at 0 V, gmin stepping, source
+   stepping and ngspice's transient fallback all failed, in both runs of each deck. Putting back the kit-cell
+   latch alone did not cure it, nor did putting back any one other block, while the kit-cell latch together with
+   any one of the other changed blocks did (trip at the slow corner on the schematic, copies of the tree), so
+   the point was only just solvable before. The three decks now bring VDDD up from zero in 20 ns with VDDA,
+   while RST_N holds the sequencer in reset until 2 us, as before. The trip deck then gives 3 samples at the
+   slow corner on its first run, on the schematic and extracted.
+
 5. Corner crossings
 -------------------
 

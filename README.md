@@ -61,14 +61,14 @@ Python module, OpenROAD with its flow scripts in $FLOW_HOME, the IHP SG13G2 kit 
 (`python3 -m pip install matplotlib==3.9.2`).
 
 The main job simulates the whole monitor at the typical corner, drawn blocks extracted, on a rail that falls
-from 3.3 to 2.75 V through 2.90 V and recovers to 3.15 V over 30 samples. It prints FLAG sample by sample
-beside the rail at FIRE and draws the trip sequence in build/monitor/trip_typ.png. It takes about 15 minutes
-on one core.
+from 3.3 to 2.75 V through 2.90 V and recovers to 3.15 V over 16 samples. It prints FLAG sample by sample
+beside the rail at FIRE and draws the trip sequence in build/monitor/trip_typ.png. It took 8 minutes on one
+core beside other runs.
 
     make
 
 The tests run the project's pytest cases and then `signoff run` on every configuration in signoff/, the drawn
-blocks' own configurations one after another on two threads beside the whole monitor's, and print their logs
+blocks' own configurations side by side at the lowest priority beside the whole monitor's, and print their logs
 and the open items:
 
     make check
@@ -76,7 +76,7 @@ and the open items:
 `make all` builds the sequencer's transistor netlist and the GDS of the four drawn blocks. `make curves`
 sweeps the threshold over supply and temperature and the decision time over overdrive for the datasheet's
 plots and finds the earliest FIRE that still decides rightly, and `make crossings` runs the corner
-crossings that CI leaves out (section 5 of doc/design_notes.rst).
+crossings that CI leaves out (design notes, section 5).
 `make rules` runs layout/rules.py, which measures the latch-up tie distance and the wide-line spacing of every
 drawn block's GDS (CI runs it), and `make pictures` redraws the layout pictures in doc/. `make model-tb` runs
 the behavioural model's testbench, and `make seq-tb-both` the sequencer's at RTL and on its gates.
