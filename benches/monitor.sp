@@ -12,11 +12,12 @@ rousemon monitor function
 * the reset flag, a fall through the falling threshold to 2.75 V, a rise held
 * inside the hysteresis, a rise through the release threshold, and two held at
 * 3.15 V. Each threshold is crossed by a sample beyond its 30 mV band.
-* VDDA and VDDD power up from zero in 20 ns and the rail in 1 us, and RST_N
-* holds the sequencer in reset until 2 us. With VDDD up at the start, every
-* method of the operating point failed at the slow corner once the idle logic
-* was thick-oxide.
-vdda    vdda    0  pwl(0 0 20n {vdd})
+* VDDD powers up from zero in 20 ns, while RST_N holds the sequencer in reset
+* until 2 us, then VDDA in the next 20 ns and the rail in 1 us. At the slow
+* corner, once the idle logic was thick-oxide, every method of the operating
+* point failed with VDDD up at the start, and with both supplies rising
+* together the ripple deck stalled 9.5 ns into the ramp.
+vdda    vdda    0  pwl(0 0 20n 0 40n {vdd})
 vddd    vddd    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3

@@ -12,11 +12,12 @@ rousemon ripple on a healthy rail
 * starts at 0.75 us from zero, which puts its trough (3.02 V) on every FIRE edge,
 * 2.5 us after rise 0. A ripple already at 30 mV when the rail is at 0 V lost
 * the operating point at the slow corner.
-* VDDA and VDDD power up from zero in 20 ns and the rail in 1 us, and RST_N
-* holds the sequencer in reset until 2 us. With VDDD up at the start, every
-* method of the operating point failed at the slow corner once the idle logic
-* was thick-oxide.
-vdda    vdda    0  pwl(0 0 20n {vdd})
+* VDDD powers up from zero in 20 ns, while RST_N holds the sequencer in reset
+* until 2 us, then VDDA in the next 20 ns and the rail in 1 us. At the slow
+* corner, once the idle logic was thick-oxide, every method of the operating
+* point failed with VDDD up at the start, and with both supplies rising
+* together the ripple deck stalled 9.5 ns into the ramp.
+vdda    vdda    0  pwl(0 0 20n 0 40n {vdd})
 vddd    vddd    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3 150u 3.3 200u 3.05 1500u 3.05)

@@ -12,11 +12,12 @@ rousemon trip on a falling rail
 * The ramp starts at 210.7 us so that sample 8, the first below 2.90 V, reads
 * 2.8997 V at its FIRE edge (812.5 us) and sample 7 reads 2.9164 V, the worst
 * phase for latency.
-* VDDA and VDDD power up from zero in 20 ns and the rail in 1 us, and RST_N
-* holds the sequencer in reset until 2 us. With VDDD up at the start, every
-* method of the operating point failed at the slow corner once the idle logic
-* was thick-oxide.
-vdda    vdda    0  pwl(0 0 20n {vdd})
+* VDDD powers up from zero in 20 ns, while RST_N holds the sequencer in reset
+* until 2 us, then VDDA in the next 20 ns and the rail in 1 us. At the slow
+* corner, once the idle logic was thick-oxide, every method of the operating
+* point failed with VDDD up at the start, and with both supplies rising
+* together the ripple deck stalled 9.5 ns into the ramp.
+vdda    vdda    0  pwl(0 0 20n 0 40n {vdd})
 vddd    vddd    0  pwl(0 0 20n {vdd})
 vbench  vbench  0  {vdd}
 vrail   railsrc 0  pwl(0 0 1u 3.3 150u 3.3 210.7u 3.0 1410.7u 2.8 1500u 2.8)

@@ -182,13 +182,19 @@ better.
        switched on.
    * - Reference source
      - 0.7 V through 20 kohm, 2 pF on VREF
-     - The replica string draws no DC current, so VREF may come from a high-impedance source.
+     - The replica string draws no DC current, so VREF may come from a high-impedance source. Every figure
+       assumes this source or a stiffer one.
    * - Input drivers
      - one sg13g2_buf_1 on each of TRIM[3:0], CLK, START and RST_N
      - Real edges from the kit's cells.
    * - Output loads
      - one sg13g2_inv_1 on FLAG and on DONE
      - The next stage.
+
+Each sample puts charge back on VREF through the replica string, mostly at EN. With the bench's source VREF
+falls by at most @@VDIP@@ mV and rises by at most @@VRISE@@ mV between EN and FIRE at any corner (settle bench,
+extracted, @@RUN@@). The disturbance grows with the source's impedance, so a reference shared with other
+circuits must be 20 kohm with 2 pF or stiffer, or carry the disturbance in its own budget.
 
 6. Power sequencing
 -------------------
@@ -553,31 +559,33 @@ main sizes are given in the table below.
        lost, an sg13_hv NMOS 0.15/2 um that holds the node between them at the level shifter's low stop while
        the divider is off, and the string
    * - rm_lshift
-     - cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected sg13_hv PMOS stops in each
-       leg with NMOS cascodes (two in series on the GN leg), sg13_hv NMOS pull-downs 1/1.2 um, MOS guard
-       capacitors to VRAIL (2/2 um on GN, 1/1 um on GNB), a 10 fF MIM bootstrap from each diode drain to its
-       cascode source, and a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when
-       VDDA is lost
+     - an sg13_hv EN inverter, cross-coupled sg13_hv PMOS pull-ups (0.15/6 and 0.15/12 um), diode-connected
+       sg13_hv PMOS stops in each leg with NMOS cascodes (two in series on the GN leg), sg13_hv NMOS pull-downs
+       1/1.2 um with LV PMOS pull-ups 0.5/1 um and a 100 fF MIM capacitor on each leg, MOS guard capacitors to
+       VRAIL (2/2 um on GN, 1/1 um on GNB), a 10 fF MIM bootstrap from each diode drain to its cascode source,
+       and a loss-of-VDDA sense (sg13_hv, 0.15 to 0.5 um wide) that turns the divider off when VDDA is lost
    * - rm_trimmux (drawn)
      - 16 to 1 tree of LV transmission gates (NMOS 0.3/0.13 um, PMOS 0.6/0.13 um) with TRIM0 at the leaves,
-       the two gates of each pair sharing their output diffusions, 26.60 x 21.63 um
+       the two gates of each pair sharing their output diffusions, and four sg13_hv select inverters,
+       26.60 x 21.63 um
    * - rm_hyst (drawn)
-     - LV NMOS 4/0.13 um across Rh, driven through two inverters from HYS, 7.42 x 6.65 um
+     - LV NMOS 4/0.13 um across Rh, driven through two sg13_hv inverters from HYS, 7.90 x 7.50 um
    * - rm_refin
      - the string with both ends on VREF and a replica of the mux path at code 8, with the drawn mux's
-       extracted capacitance as estimates on each node
+       junction areas and extracted capacitance, the couplings along the code-8 path included
    * - rm_comparator (drawn)
      - input PMOS 8/0.3 um in four fingers with inner shared sources and a dummy at each end, one n-well each,
-       30 fF MIM on each input, tail switch 0.6/0.8 um, keeper 0.15/80 um, cross-coupled NMOS 1/0.5 um and
-       reset NMOS 0.3/0.13 um, 84.31 x 14.74 um
+       30 fF MIM on each input, tail switch 0.6/0.8 um, keeper 0.15/80 um, tail clamp 0.15/0.13 um,
+       cross-coupled NMOS 1/0.5 um and reset NMOS 0.3/0.13 um, 84.31 x 14.74 um
    * - rm_latch (drawn)
-     - output inverters with a threshold near 0.44 V, NAND SR latch, a tail cut that waits until the SR latch
-       holds the decision, and RST return through a kit delay cell, 30.34 x 6.02 um
+     - LV output inverters with a threshold near 0.44 V and sg13_hv feet on FIRE, and sg13_hv logic: NAND SR
+       latch, a tail cut that waits until the SR latch holds the decision, and RST return through two long
+       inverters, 35.83 x 6.72 um
    * - rm_seq
      - SystemVerilog sequencer synthesised by Yosys to 33 kit cells (382 transistors)
 
 The comparator, the latch, the trim mux and the hysteresis switch are drawn, each by one KLayout script in
-layout/ that places the kit's PCells and standard cells and draws its own wires. Each has its own sign-off
+layout/ that places the kit's PCells and draws its own wires. Each has its own sign-off
 configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
 and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
 figures from the CI run of 66816f4. The wiring figure is the extraction's total.

@@ -722,9 +722,13 @@ come from its own development decks with an rhigh stand-in for the divider.
    stepping and ngspice's transient fallback all failed, in both runs of each deck. Putting back the kit-cell
    latch alone did not cure it, nor did putting back any one other block, while the kit-cell latch together with
    any one of the other changed blocks did (trip at the slow corner on the schematic, copies of the tree), so
-   the point was only just solvable before. The three decks now bring VDDD up from zero in 20 ns with VDDA,
-   while RST_N holds the sequencer in reset until 2 us, as before. The trip deck then gives 3 samples at the
-   slow corner on its first run, on the schematic and extracted.
+   the point was only just solvable before. With VDDD brought up from zero in 20 ns together with VDDA, the
+   trip deck gave 3 samples at the slow corner on its first run, on the schematic and extracted, but in the
+   next clean-clone CI run (commit 25c3f04) the ripple deck at the slow corner stalled 9.5 ns into the ramp, in
+   both runs, and so did a copy with both ramps 200 ns long. A copy with VDDD first and VDDA in the next 20 ns
+   got through, and so did one with VDDA first (copies of that run's deck by hand with ngspice). The three
+   decks now bring VDDD up first, while RST_N holds the sequencer in reset until 2 us, then VDDA, and each of
+   them got through its first sample at the slow corner on that grid (by hand, the first 15 us).
 
 5. Corner crossings
 -------------------
