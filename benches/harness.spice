@@ -49,11 +49,12 @@ xdone   DONEB DONE VBENCH VSS                                 sg13g2_inv_1
 * the kit's PSP103 gave NaN and the run stopped with "timestep too small". This
 * source drives only its resistor: its corners every 0.6 ns from START hold the
 * steps below about 0.32 ns while the comparator decides, since ngspice starts
-* again from a tenth of the spacing after each corner. They run for 34 ns below
-* 1.15 V, where a decision takes up to 25 ns, and for 17 ns above it, where it
-* takes under 6 ns.
+* again from a tenth of the spacing after each corner. They run for 67 ns below
+* 1.15 V, where the thick-oxide latch cuts the tail about 31 ns after FIRE and
+* returns RST after that, and runs stopped 40 and 49 ns after FIRE, and for
+* 17 ns above it, where a decision takes under 10 ns.
 .subckt step_limit VSS start=0
-vstep   STEP VSS pulse(0 1m {start} 0.6n 0.6n 0.6n 2.4n {vdd < 1.15 ? 14 : 7})   $ periods of four corners
+vstep   STEP VSS pulse(0 1m {start} 0.6n 0.6n 0.6n 2.4n {vdd < 1.15 ? 28 : 7})   $ periods of four corners
 rstep   STEP VSS 1meg
 .ends step_limit
 
