@@ -38,9 +38,9 @@ therefore built from sg13_hv transistors, and the core's idle current at the fas
 
 Every figure below names the run that made it and its source. "Extracted" means the whole analog core with the
 comparator, the latch, the trim mux and the hysteresis switch simulated from their extraction and the divider,
-level shifter and reference replica from their schematics. "Model" means the Python model in model/, fed by
-the block simulations of the model bench at the same corner. The sequencer is simulated as the kit's standard
-cells in every whole-monitor bench.
+level shifter and reference replica from their schematics, joined by estimated wiring. "Model" means the Python
+model in model/, fed by the block simulations of the model bench at the same corner. The sequencer is simulated
+as the kit's standard cells in every whole-monitor bench.
 
 2. Pins
 -------
@@ -156,10 +156,10 @@ operating range has been simulated, so the operating range is also the limit of 
      - 3.3 / 2.7 / 3.6 V, the corner's rail
    * - sg13_hv gate-source or gate-drain voltage
      - 3.0 V
-     - 2.357 / 1.745 / 2.765 V (stress bench, extracted, CI run of 66816f4)
+     - 2.358 / 1.742 / 2.762 V (stress bench, extracted, CI run of c7d3bc6)
    * - sg13_hv drain-source voltage
      - 3.0 V
-     - 2.392 / 2.292 / 2.765 V (stress bench, extracted, CI run of 66816f4)
+     - 2.394 / 2.270 / 2.762 V (stress bench, extracted, CI run of c7d3bc6)
    * - VDDA, VDDD
      - 1.32 V
      - 1.32 V at the fast corner
@@ -192,9 +192,9 @@ better.
      - The next stage.
 
 Each sample puts charge back on VREF through the replica string, mostly at EN. With the bench's source VREF
-falls by at most @@VDIP@@ mV and rises by at most @@VRISE@@ mV between EN and FIRE at any corner (settle bench,
-extracted, @@RUN@@). The disturbance grows with the source's impedance, so a reference shared with other
-circuits must be 20 kohm with 2 pF or stiffer, or carry the disturbance in its own budget.
+falls by at most 0.045 mV and rises by at most 0.179 mV between EN and FIRE at any corner (settle bench,
+extracted, clean-clone CI run of c7d3bc6). The disturbance grows with the source's impedance, so a reference
+shared with other circuits must be 20 kohm with 2 pF or stiffer, or carry the disturbance in its own budget.
 
 6. Power sequencing
 -------------------
@@ -204,7 +204,7 @@ the rail up. VDDD is up before RST_N is released in every bench, and the sequenc
 it is. After RST_N is released FLAG is high and the vote history holds two low-rail decisions, so the rail is
 taken to be low until two samples show it good. The table below gives the
 rail current in the two cases where the rail is up and VDDA is not (start bench, extracted, CI run of
-66816f4).
+c7d3bc6).
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +214,10 @@ rail current in the two cases where the rail is up and VDDA is not (start bench,
      - I(VRAIL), typical / slow / fast
    * - Rail rises first, VDDA at 0 V
      - the level shifter powers up with GN high, so the divider stays off
-     - 0.0535 / 0.0463 / 0.228 nA
+     - 0.0515 / 0.0312 / 0.232 nA
    * - VDDA lost while EN is high
      - the loss-of-VDDA sense pulls GN to the rail and the divider switches off
-     - 0.0597 / 0.0457 / 0.223 nA
+     - 0.0554 / 0.0289 / 0.229 nA
 
 Both are held to 10 nA by rows of the project's own (rail_first and vdda_lost). In the benches VDDA rises in
 20 ns and the rail in 1 us.
@@ -271,7 +271,7 @@ code 8.
 ----------
 
 The table below holds the figures of every row of the specification and of the project's own rows, from
-`.ci/run` on a clean clone of commit 66816f4 (8 cores, empty HOME, 2013 s), each at the configuration's
+`.ci/run` on a clean clone of commit c7d3bc6 (8 cores, empty HOME, 2063 s), each at the configuration's
 tolerances and on its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical
 passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V,
 105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run.
@@ -289,13 +289,13 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - worst error from 2.90 V after trim, at 1.2 V and 27 C and at the four corners of 1.08 to 1.32 V and
        -40 to 105 C
      - at most 30 mV
-     - 8.0 mV
-     - 6.0 mV
-     - 9.0 mV
+     - 4.0 mV
+     - 3.0 mV
+     - 5.0 mV
    * - threshold_mc
      - the same, worst of 30 mismatch samples
      - at most 30 mV
-     - 11.9 mV (sample 12)
+     - 11.9 mV (sample 26)
      - not run
      - not run
    * - trip
@@ -313,25 +313,31 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
    * - wake
      - EN to the DEC edge, 10 mV beyond threshold
      - at most 3000 ns
-     - 2505 ns
-     - 2521 ns
-     - 2503 ns
+     - 2508 ns
+     - 2530 ns
+     - 2506 ns
    * - decision_time
      - FIRE to DEC at 1 mV tap overdrive
      - at most 50 ns at slow
      - not run
-     - 21.95 ns
+     - 31.20 ns
      - not run
    * - offset_sigma
      - tap-referred offset before trim, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
-     - 2.81 mV
+     - 2.88 mV
      - not run
      - not run
    * - current
      - average of I(VDDA) and I(VRAIL) at 10 kHz
+     - at most 60 nA at typical
+     - 29.53 nA
+     - 19.74 nA (own row)
+     - 51.61 nA (own row)
+   * - current_hot (own)
+     - the same at tt, 1.2 V and 105 C
      - at most 60 nA
-     - 34.61 nA
+     - 35.90 nA
      - not run
      - not run
    * - function
@@ -343,50 +349,67 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
    * - model_agree
      - model less transistors, untrimmed threshold
      - at most 10 mV
-     - 6.75 mV
+     - 3.75 mV
      - not run
      - not run
    * - kickback (stretch)
      - largest TAP excursion while FIRE is high
      - at most 1 mV
-     - 41.11 mV
-     - 22.84 mV
-     - 44.86 mV
+     - 39.50 mV
+     - 21.62 mV
+     - 43.29 mV
+   * - kick_early (own)
+     - change of TAP less REFI from 10 ns before FIRE to 2 ns after it
+     - at most 1 mV
+     - -0.27 mV
+     - -0.18 mV
+     - +0.72 mV
+   * - settle_diff (own)
+     - TAP less REFI 10 ns before FIRE on a second sample against its value 30 us later
+     - at most 200 uV
+     - 22.9 uV
+     - 183.9 uV
+     - 30.3 uV
    * - hysteresis (own)
      - release less falling threshold at the trimmed code
      - 90 to 110 mV
-     - 100.2 mV
      - 99.3 mV
-     - 101.0 mV
+     - 99.3 mV
+     - 99.3 mV
    * - release (own)
      - rising threshold at the trimmed code
      - 2.97 to 3.03 V
-     - 2.9931 V
-     - 2.9949 V
-     - 3.0089 V
+     - 2.9966 V
+     - 2.9966 V
+     - 2.9940 V
    * - trim_range (own)
      - untrimmed threshold that the model predicts
      - 2.78 to 3.02 V
-     - 2.9000 V
+     - 2.9005 V
+     - 2.9012 V
      - 2.9009 V
-     - 2.9001 V
 
-The analog current at the typical corner divides into 11.37 nA on VDDA and 23.24 nA on VRAIL. The trim code
-is 8 at every corner in the trim bench. The earliest correct FIRE after EN, the margin for tap settling, is
-1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one (`make curves`, bench fire). The kick bench
-splits its figure into the common-mode step of TAP and REFI over the first 3 ns after FIRE (40.61, 10.44 and
-43.85 mV at typical, slow and fast), TAP less REFI where the comparator's outputs first part by 0.1 V (-4.92,
--4.30 and -4.86 mV) and the peak of TAP after that point (34.29, 16.57 and 36.10 mV).
+The analog current divides into 6.43 nA on VDDA and 23.10 nA on VRAIL at the typical corner, 13.03 and 38.58 nA
+at the fast corner and 8.35 and 27.55 nA at typical with 105 C. Most of the rail's part is the divider's string
+current while EN is high, and between samples the core draws about 8.5 nA at the fast corner (schematic, design
+notes, item 2.13). The trim code is 8 at every corner in the trim bench. The earliest correct FIRE after EN, the
+margin for tap settling, is 1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one (`make
+curves`, bench fire). The kick bench splits its figure into the common-mode step of TAP and REFI over the first
+3 ns after FIRE (26.51, 3.39 and 42.59 mV at typical, slow and fast), TAP less REFI where the comparator's
+outputs first part by 0.1 V (-7.32, -4.72 and -5.88 mV) and the peak of TAP after that point (29.09, 15.38 and
+32.17 mV). The decision time at the slow corner was 21.95 ns before the latch became thick-oxide and the wiring
+between blocks was estimated (CI run of 66816f4), and is 31.20 ns now.
 
 The four plots below are drawn by doc/plots.py. The threshold after the 27 C trim over three supplies and five
 temperatures (tempco.png) and the decision time against tap overdrive (overdrive.png) come from `make curves`,
-extracted, on the working tree of commit 8b790aa before it was committed. The trip sequence of the whole monitor at the typical corner
-(trip_typ.png) comes from `make`, extracted, on the same tree. The spread of the untrimmed offset over its 30
-mismatch samples at the typical corner (offset_typ.png) comes from the CI run of ea591d4, whose offset
-samples the CI run of 66816f4 repeated to the digit. Over the 15 points
-of the sweep the worst threshold error is 7.9, 6.4 and 9.4 mV at typical, slow and fast, and the threshold
-moves by at most 2.0 mV over supply and temperature at any process corner. The slowest decision, at 0.1 mV
-of tap overdrive at the slow corner, takes 24.5 ns.
+extracted, on the working tree of commit 58bea9e before it was committed, when the step limit through each
+decision at the slow corner was 34 ns long instead of 67 ns (design notes, item 4.29). The trip sequence of the
+whole monitor at the typical corner (trip_typ.png) comes from `make`, extracted, on the working tree of commit
+25c3f04 before it was committed, and the spread of the untrimmed offset over its 30 mismatch samples at the
+typical corner (offset_typ.png) from the CI run of 4b76e1e. Over the 15 points of the sweep the worst threshold
+error is 4.1, 2.9 and 5.4 mV at typical, slow and fast, and the threshold moves by at most 1.8 mV over supply
+and temperature at any process corner. The slowest decision, at 0.1 mV of tap overdrive at the slow corner,
+takes 34.4 ns.
 
 .. image:: tempco.png
 .. image:: trip_typ.png
@@ -410,7 +433,7 @@ replicas, the devices' gm/Id at the comparator's balanced point and the kit's mi
 comes from .noise on the comparator at that point, integrated up to 1/(2 t_dec). ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise figure is an estimate.
 
-The table below gives the model beside the transistors, both from the CI run of 66816f4. The model's rows
+The table below gives the model beside the transistors, both from the CI run of c7d3bc6. The model's rows
 are the model fed by the model bench's runs on the extracted blocks, and the transistor rows are the whole
 core, extracted.
 
@@ -424,39 +447,39 @@ core, extracted.
      - Fast
    * - untrimmed threshold
      - model
-     - 2.9000 V
+     - 2.9005 V
+     - 2.9012 V
      - 2.9009 V
-     - 2.9001 V
    * - untrimmed threshold
      - transistors, trim bench
-     - 2.8935 V
-     - 2.8945 V
-     - 2.8915 V
+     - 2.8965 V
+     - 2.8985 V
+     - 2.8955 V
    * - release at the trimmed code
      - model
-     - 3.0000 V
-     - 3.0010 V
-     - 2.9996 V
+     - 3.0005 V
+     - 3.0013 V
+     - 3.0004 V
    * - release at the trimmed code
      - transistors, hyst bench
-     - 2.9931 V
-     - 2.9949 V
-     - 3.0089 V
+     - 2.9966 V
+     - 2.9966 V
+     - 2.9940 V
    * - trim step about code 8
      - model
      - 17.18 mV
      - 17.05 mV
-     - 17.39 mV
+     - 17.40 mV
    * - tap settling left at FIRE
      - model
-     - 0.4 uV
-     - 62.5 uV
+     - 0.9 uV
+     - 86.7 uV
      - below 0.1 uV
    * - comparator offset between replicas
      - model bench
-     - -0.031 mV
-     - 0.031 mV
-     - -0.031 mV
+     - 0.094 mV
+     - 0.094 mV
+     - 0.156 mV
    * - offset sigma at the tap
      - model
      - 1.84 mV
@@ -464,24 +487,25 @@ core, extracted.
      - 2.02 mV
    * - offset sigma at the tap
      - transistors, offset bench
-     - 2.81 mV
+     - 2.88 mV
      - not run
      - not run
    * - noise at the tap, estimate
      - model bench
-     - 221 uV
-     - 178 uV
-     - 250 uV
+     - 199 uV
+     - 161 uV
+     - 226 uV
    * - three sigma at the rail
      - model
-     - 22.9 mV
+     - 22.8 mV
      - 21.6 mV
-     - 25.1 mV
+     - 25.0 mV
 
-The model stands 6 to 9 mV above the transistors at every corner. Its offset search drives both comparator
-inputs from the same replica network, so it holds no difference between the divider's and the replica's
-response at FIRE. Its sigma leaves out the divider's resistor mismatch, the mux and the latch, and it is 35%
-below the 30 transistor samples at the typical corner.
+The model stands 4.0, 2.7 and 5.4 mV above the transistors' trim bench at
+typical, slow and fast. Its offset search drives both comparator inputs from the same replica network, so it
+holds no difference between the divider's and the replica's response at FIRE. Its sigma leaves out the
+divider's resistor mismatch, the mux and the latch, and it is below the 30 transistor samples at the typical
+corner.
 
 10. Sequencer
 -------------
@@ -489,7 +513,7 @@ below the 30 transistor samples at the typical corner.
 The sequencer (rtl/rm_seq.sv) is synthesised by Yosys to 33 kit cells for the whole-monitor benches, and goes
 through the kit's stock OpenROAD flow by flow/seq_flow.sh, at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty with a 5% derate. The table below gives its figures (`signoff sim signoff/rousemon.toml seq_flow
---corner typ` on the working tree before commit and the CI run of 66816f4, which gave the same figures,
+--corner typ` on the working tree before commit and the CI run of c7d3bc6, which gave the same figures,
 routed design with the flow's parasitics).
 
 .. list-table::
@@ -529,15 +553,17 @@ routed design with the flow's parasitics).
      - 55.6 nW
 
 The power is an upper bound, since every flop output is given two transitions a sample. About 9.7 nW of it is
-leakage. The analog blocks take 34.61 nA, which is 13.6 nW from VDDA at 1.2 V and 76.7 nW from the rail at
-3.3 V.
+leakage. The analog blocks take 29.53 nA, which is 7.7 nW from VDDA at 1.2 V and 76.2 nW from the
+rail at 3.3 V.
 
-rtl/rousemon_model.sv is a behavioural model of the whole IP for a chip's own simulation. It has the IP's
-ports with VRAIL, VREF and the supplies as reals, holds the real sequencer, and decides at FIRE on the rail
-against the trim law and hysteresis of the typical corner (untrimmed 2.8935 V, 17.18 mV a code, 99.7 mV). Its
+rtl/rousemon_model.sv is a behavioural model of the whole IP for a chip's own simulation. It has the IP's ports
+with VRAIL, VREF and the supplies as reals, holds the real sequencer, and decides at FIRE on the rail against
+the trim law and hysteresis of the typical corner (untrimmed 2.8935 V, 17.18 mV a code, 99.7 mV). Its
 self-checking bench (tb/rousemon_model_tb.sv) makes 62787 checks in Icarus with no failure and no unknown
-(`tb/run_tb.sh model rtl`, bench model_tb in the CI run of 66816f4). Its hysteresis default is the hyst bench's
-99.7 mV of the CI run of ea591d4, where the run of 66816f4 read 100.2 mV on a finer grid.
+(`tb/run_tb.sh model rtl`, bench model_tb in the CI run of c7d3bc6). Its defaults are the trim and hyst benches'
+figures of the CI runs of 66816f4 and ea591d4, before the thick-oxide logic and the tail clamp, and they were
+not brought up to the circuit as it is now, whose untrimmed threshold is 2.8965 V and hysteresis 99.3 mV at the
+typical corner.
 
 11. Blocks and layout
 ---------------------
@@ -588,7 +614,7 @@ The comparator, the latch, the trim mux and the hysteresis switch are drawn, eac
 layout/ that places the kit's PCells and draws its own wires. Each has its own sign-off
 configuration in signoff/, with DRC in the kit's deck, LVS by Magic and Netgen, a capacitance-only extraction
 and one row on the block alone, simulated on the extraction at the three corners. The table below gives the
-figures from the CI run of 66816f4. The wiring figure is the extraction's total.
+figures from the CI run of c7d3bc6. The wiring figure is the extraction's total.
 
 .. list-table::
    :header-rows: 1
@@ -602,32 +628,32 @@ figures from the CI run of 66816f4. The wiring figure is the extraction's total.
      - Slow
      - Fast
    * - rm_comparator
-     - 1243 um2
-     - 38.0 fF
+     - 1242.7 um2
+     - 38.65 fF
      - clean, match
      - FIRE to DEC at 24 mV, at most 50 ns
-     - 3.42 ns
-     - 14.71 ns
-     - 2.19 ns
+     - 5.96 ns
+     - 23.04 ns
+     - 4.08 ns
    * - rm_latch
-     - 183 um2
-     - 36.5 fF
+     - 240.78 um2
+     - 39.36 fF
      - clean, match
      - FIRE to the tail cut, at most 50 ns
-     - 3.76 ns
-     - 16.46 ns
-     - 2.43 ns
+     - 10.53 ns
+     - 30.72 ns
+     - 7.09 ns
    * - rm_trimmux
-     - 575 um2
-     - 73.5 fF
+     - 575.36 um2
+     - 73.64 fF
      - clean, match
      - tap settling 2.5 us after EN, at most 200 uV
-     - 16.2 uV
-     - 114.8 uV
+     - 16.5 uV
+     - 133.2 uV
      - 20.7 uV
    * - rm_hyst
-     - 49 um2
-     - 2.7 fF
+     - 59.25 um2
+     - 2.788 fF
      - clean, match
      - closed switch against Rh, at most 2%
      - 0.29%
@@ -637,9 +663,9 @@ figures from the CI run of 66816f4. The wiring figure is the extraction's total.
 The extraction leaves out the n-well to substrate junction, so each comparator input carries a labelled
 estimate of 8.7 fF at the level above (rousemon_core), for its 6.2 x 3.8 um well. The project's own script,
 layout/rules.py, measures LU.b and the wide-line spacing on every drawn block in CI (`make rules`). In the CI
-run of 66816f4 the largest distance from N+ to a substrate tie is 2.13 um (trim mux), the closest Metal1
+run of c7d3bc6 the largest distance from N+ to a substrate tie is 2.13 um (trim mux), the closest Metal1
 beside a wide line is 0.35 um (comparator), and no wide line on Metal2 or above has a neighbour within
-1 um in any block.
+1 um in any block. The estimated wiring between the blocks is in rousemon_core (design notes, item 1.12).
 
 .. image:: layout_rm_comparator.png
 .. image:: layout_rm_latch.png
@@ -652,23 +678,25 @@ beside a wide line is 0.35 um (comparator), and no wide line on Metal2 or above 
 Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the
 three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. CI runs it with every
 drawn block's own configuration and prints signoff/pending, which holds the one row not met, the stretch row
-kickback. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is about
-40 mV.
+kickback. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is up to
+43 mV at the fast corner.
 
-The clean-clone CI run of 66816f4 passed with every whole-monitor and drawn-block configuration at
-SIGNOFF PASS, but took 2013 s, over the 30 minutes that CI aims at. The two runs before it took 1896 and
-1875 s, and the same decks ran up to 18% slower from one run to the next on this machine (design notes,
-item 4.26).
+The clean-clone CI run of c7d3bc6 passed in 2063 s on 8 cores, with the whole monitor and every drawn block at
+SIGNOFF PASS and every command run through on its first run, but over the 30 minutes that CI aims at. The run
+of 4b76e1e took 1549 s with two runs at the slow corner on their second attempt, and the same trim decks ran
+39% slower in the later run (design notes, item 4.29).
 
-Four faults are planted as patches, each applied by signoff to a copy of the project in CI. The hysteresis
-switch driven from the wrong phase must fail the hysteresis row, a one-of-three vote in the sequencer the
-sequencer's testbench, the comparator's two input wells drawn as one LVS, and an Rb drawn 112.97 um long
-instead of 124.97 um the model's trim_range row. In the CI run of 66816f4 all four were caught. The
-hysteresis row read -93.2, -91.8 and -92.2 mV at typical, slow and fast, the testbench counted 6248 failed
-checks over RTL and gates, LVS reported that INP and INN are shorted, and trim_range read 3.1117, 3.1127 and
-3.1113 V against 2.78 to 3.02 V. On a patched copy outside CI the mis-sized Rb failed the threshold row with 49.9, 53.9 and
-45.9 mV at typical, slow and fast. CI does not rerun the trim bench for it, because three such runs would
-take CI past 30 minutes (design notes, items 7.5 and 7.6).
+Four faults are planted as patches, each applied by signoff to a copy of the project in CI. A one-of-three vote
+in the sequencer must fail the sequencer's testbench and an Rb drawn 112.97 um long instead of 124.97 um the
+model's trim_range row, both in the whole monitor's configuration. The comparator's two input wells drawn as one
+must fail LVS in the comparator's configuration, and the hysteresis switch driven from the wrong phase, in its
+schematic and its layout, the switch's own row ron_share in its configuration. In the CI run of c7d3bc6 all four
+were caught: the testbench counted 6248 failed checks over RTL and gates, trim_range read 3.1122, 3.1130 and
+3.1121 V against 2.78 to 3.02 V, LVS reported the inputs shorted, and ron_share read 34780, 42592 and 20699%
+against 2%. The whole monitor's hysteresis row caught the wrong-phase switch too in the CI runs up to commit
+3936148 (-93.2, -91.8 and -92.2 mV at typical, slow and fast in the run of 66816f4), and no longer runs for it,
+because its three runs held CI for 309 s. On a patched copy outside CI the mis-sized Rb failed the threshold row
+with 49.9, 53.9 and 45.9 mV at typical, slow and fast (design notes, items 6.4, 7.5 and 7.6).
 
 The measurement code (searches, flag scoring, log parsing, the model and the model bench's readers, the flow
 bench's report readers, the request and mux-table generators and the netlist writer) has its own pytest cases

@@ -8,7 +8,7 @@ rousemon design notes
 Each figure in these notes comes from the schematic, from a run of one bench at the corner named
 (`signoff sim signoff/rousemon.toml BENCH --corner CORNER`, or a copy of its deck run by hand with ngspice) made
 while the design was under way, unless the item says that it comes from the extraction of a drawn block
-(items 1.8, 1.9, 1.10 to 1.12, 2.14, 4.17 to 4.28 and sections 6 and 7, each naming its run). Section 7 holds the only
+(items 1.8 to 1.12, 2.14, 4.17 to 4.29 and sections 6 and 7, each naming its run). Section 7 holds the only
 figures from the model. The comparator's figures before item 1.7
 come from its own development decks with an rhigh stand-in for the divider.
 
@@ -101,7 +101,8 @@ come from its own development decks with an rhigh stand-in for the divider.
    coupling capacitors, with the rest of each total to ground, and the change reads +0.60, +0.45 and
    -0.67 mV at typical, slow and fast (`signoff sim signoff/rousemon.toml kick`, comparator and mux extracted
    from their layouts before item 6.5, no wiring estimates between blocks). The row kick_early now holds it to
-   1 mV at every corner.
+   1 mV at every corner. With the layouts of item 6.5 and the wiring of item 1.12 it reads -0.27, -0.18 and
+   +0.72 mV (clean-clone CI run of c7d3bc6).
 
 1.12 Wiring between blocks
    The extracted blocks were joined with no wiring. rousemon_core now carries estimates on every net between
@@ -232,11 +233,12 @@ come from its own development decks with an rhigh stand-in for the divider.
    current_hot hold 60 nA at every corner and at typical with 105 C.
 
 2.14 What a sample puts back on the reference
-   REFI's kick at EN reaches VREF through the replica string, and the 20 kohm and 2 pF of the bench's
-   reference source turn it into a dip of VREF. With the floating tail of item 1.10 VREF fell by 0.37 mV
-   90 ns after EN and rose by 0.24 mV at 0.55 us at the typical corner (settle bench, schematic). With XM11
-   the settle bench reads @@VREF@@ (extracted, @@RUN@@). A reference of higher source impedance scales the
-   dip, and the datasheet states the source that the figures assume.
+   REFI's kick at EN reaches VREF through the replica string, and the 20 kohm and 2 pF of the bench's reference
+   source turn it into a dip of VREF. With the floating tail of item 1.10 VREF fell by 0.37 mV 90 ns after EN and
+   rose by 0.24 mV at 0.55 us at the typical corner (settle bench, schematic). With XM11 the settle bench reads a
+   fall of 0.039, 0.045 and 0.030 mV and a rise of 0.144, 0.121 and 0.179 mV between EN and FIRE at typical, slow
+   and fast (extracted, clean-clone CI run of c7d3bc6). A reference of higher source impedance scales the dip,
+   and the datasheet states the source that the figures assume.
 
 3. Sequencer
 ------------
@@ -697,24 +699,26 @@ come from its own development decks with an rhigh stand-in for the divider.
 4.27 Errors and warnings in the bench logs
    Every one-sample step of the sample deck printed "measure dec_second out of interval", because the deck
    held measures at both samples' reading times while samples.py stops a one-sample step before the second.
-   samples.py writes its own measures for each step, so the deck now holds none. The logs of every bench at one
-   corner each, and the warnings of every log of the clean-clone CI run of 3936148, were read for the rest:
+   samples.py writes its own measures for each step, so the deck now holds none. Every log of the whole
+   monitor's benches in the clean-clone CI run of c7d3bc6 was then searched for errors and warnings. None
+   holds an error, and the warnings are these:
 
    - "redefinition of .subckt rm_string, ignored" (twice a deck) and the same for sg13g2_buf_1 and
      sg13g2_inv_1. signoff's netlist holds rm_string once for each block that uses it and the kit cells that a
      bench lists, and the command benches include the kit's cell library after it. Every copy is the same
      text, and ngspice keeps the first.
-   - An r3_cmc "voltage is greater than specified by vmax" warning for sections of the replica strings, 699
-     times in the model bench's comparator deck at the slow corner and twice in the stress deck at the slow
-     corner. Each lies between the start of an operating point and its solution, none in a transient
-     (counted over that run's logs). In the comparator deck the operating point fails gmin and
-     source stepping at -40 C and ngspice's transient fallback finds it, so the warnings come from the
-     stepping's trial points. That deck powers VDDA up from 0 V with no level shifter, and its two replica
-     strings and their mux trees float at the operating point. Holding VDDA up from the start made it worse
-     (2588 warnings), so the cause is not cured. The bench's figures come from its transients.
-   - signoff notes in the comparator, trim mux and hysteresis benches of the drawn blocks, at the slow corner,
-     that an operating point converged only by ngspice's transient fallback. Those decks power up from 0 V
-     too, and their figures come from the transient after it.
+   - An r3_cmc "voltage is greater than specified by vmax" warning for sections of the rhigh strings, 108
+     times in the model bench's comparator deck at the slow corner and 90 times in the trim bench's mismatch
+     sample 3 at the typical corner (and twice in the stress deck at the slow corner in the run of 3936148).
+     Each lies between the start of an operating point and its solution, none in a transient (counted over
+     the run's logs), so they come from trial points of the operating point's search.
+   - Failed gmin and source stepping: in that run every bench at the slow corner reached its operating point
+     only by ngspice's transient fallback, 54 times in all, where the run of 3936148 had it in the model
+     bench's comparator deck alone. At -40 C the thick-oxide logic leaves nodes that almost no current sets
+     while VDDA is 0 V. Every such deck powers up from 0 V, so the fallback starts from the supplies at zero,
+     and the figures come from the transient after it. Holding VDDA up from the start of the model's
+     comparator deck made it worse (2588 vmax warnings in one run), so the cause is not cured. signoff notes
+     the same in the comparator, trim mux and hysteresis benches of the drawn blocks.
 
 4.28 Operating point of the whole circuit with thick-oxide logic
    The first clean-clone CI run after the change of item 2.13 (commit 58bea9e) lost the monitor, trip and
@@ -729,6 +733,55 @@ come from its own development decks with an rhigh stand-in for the divider.
    got through, and so did one with VDDA first (copies of that run's deck by hand with ngspice). The three
    decks now bring VDDD up first, while RST_N holds the sequencer in reset until 2 us, then VDDA, and each of
    them got through its first sample at the slow corner on that grid (by hand, the first 15 us).
+
+4.29 CI within 30 minutes
+   After item 4.26 CI took 1875 to 2013 s. Four changes took work out of it:
+
+   - The monitor deck crosses each threshold with one sample beyond its 30 mV band and holds 16 samples
+     instead of 30 (two to clear the reset flag, a fall to 2.75 V, a rise held inside the hysteresis, a rise
+     through the release threshold and two at 3.15 V).
+   - The trip deck clears the reset flag with two samples at 3.3 V instead of three, as the ripple deck
+     does, and keeps its 12-sample ramp and its worst phase.
+   - The power bench runs the core for one period (item 2.13), four runs of about 15 s against one of 164 s.
+   - The planted fault of the hysteresis switch moved to the switch's own configuration (item 6.4).
+
+   The ripple deck with a step limit of 50 ns only through each EN window, from 1 us before it, and 0.5 us
+   elsewhere was tried again with the tail held between samples (item 1.10), since a floating tail could have
+   carried the coarse steps' error from one sample to the next. It took 9 instead of 13 minutes at the typical
+   corner, but TAP less REFI 1 ns before each FIRE read 35.98 mV against 35.33 mV with 50 ns throughout, in
+   every one of the 12 samples (schematic, copies of the deck), so the 50 ns step stays.
+   The clean-clone CI run of commit 4b76e1e passed in 1549 s, but the trip bench and one wake transient at
+   the slow corner needed their second run: each stopped 40 or 49 ns after FIRE, where the step limit of item
+   4.20 had ended, since the thick-oxide latch returns RST later than the kit cells did. Below 1.15 V the step
+   limit now lasts 67 ns. `.ci/run` on a clean clone of commit c7d3bc6 then passed with every run through on its
+   first attempt, but in 2063 s (spec check 1945 s, faults 97 s), over the 30 minutes. The ripple deck at the
+   slow corner alone ran for 1831 s, the longest run, against 1253 s in the run of 4b76e1e, since the longer
+   step limit falls in each of its 15 samples. The machine was slower too: the 33 trim runs, 31 of them at the
+   typical corner where nothing changed, summed to 3861 s against 2777 s. CI's time stays an open item. The
+   table below gives each bench's runs, the longest of them and their sum in the run of c7d3bc6.
+
+   ============  ======  ===========  =========
+   Bench         Runs    Longest s    Sum s
+   ============  ======  ===========  =========
+   trim          33      158          3861
+   ripple        3       1831         3546
+   monitor       3       1255         2245
+   trip          3       925          1693
+   offset        30      53           1325
+   hyst          3       303          526
+   wake          3       177          324
+   decide        1       207          207
+   model         3       87           202
+   stress        3       63           163
+   kick          3       46           93
+   seq_flow      1       83           83
+   settle        3       32           80
+   power         4       33           78
+   start         3       17           48
+   model_tb      1       9            9
+   seq_tb        1       1            1
+   all                                14481
+   ============  ======  ===========  =========
 
 5. Corner crossings
 -------------------

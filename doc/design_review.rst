@@ -166,7 +166,8 @@ single benches at the configuration's tolerances.
        took the trim bench from 5 of 31 runs with a second run to none, and gave the slow monitor deck its
        figure on its first run (items 4.20 and 4.24, which spaces its corners 0.6 ns apart). At 1.2 V and
        above the limit runs for 17 ns instead of 34 ns, and all 92 command runs of the CI run of 66816f4
-       got through on their first run (item 4.26).
+       got through on their first run (item 4.26). Below 1.15 V it runs for 67 ns since the latch became
+       thick-oxide (item 4.29).
    * - T4
      - The kick figure mixed the common-mode step at FIRE with the differential kick after the decision.
      - medium

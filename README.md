@@ -22,35 +22,37 @@ average.
 ## Results
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a clean
-clone of commit 66816f4, 8 cores and an empty HOME, which passed in 34 minutes (2013 s), over the 30 minutes
-that CI aims at (section 4.26 of doc/design_notes.rst). The comparator, the latch, the trim mux and the
-hysteresis switch are drawn and simulated from their extraction, the divider, level shifter and reference
-replica are schematics, and the whole-circuit benches hold the sequencer as the kit's standard cells. Every
-figure comes from a run at the configuration's tolerances, and all 92 command runs got through on their first
-run. The slow and fast corners, the model beside the transistors and the sequencer's figures are in sections 8
-to 10 of doc/datasheet.rst.
+clone of commit c7d3bc6, 8 cores and an empty HOME, which passed in 2063 s, over the 30 minutes that CI aims at
+(design notes, item 4.29). The comparator, the latch, the trim mux and the hysteresis switch are drawn and
+simulated from their extraction, the divider, level shifter and reference replica are schematics with estimated
+wiring, and the whole-circuit benches hold the sequencer as the kit's standard cells. Every figure comes from a
+run at the configuration's tolerances, and every command run got through on its first run. The slow and fast
+corners, the model beside the transistors and the sequencer's figures are in sections 8 to 10 of the datasheet.
 
 | Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
-| threshold | worst error after trim, 1.2 V and 27 C and the four supply and temperature corners | at most 30 mV | 8.0 mV | trim |
-| threshold_mc | worst error after trim, 30 samples | at most 30 mV | 11.9 mV (sample 12) | trim |
+| threshold | worst error after trim, 1.2 V and 27 C and the four supply and temperature corners | at most 30 mV | 4.0 mV | trim |
+| threshold_mc | worst error after trim, 30 samples | at most 30 mV | 11.9 mV (sample 26) | trim |
 | trip | samples to trip | at most 3 | 3 | trip |
 | no_false_trip | flag assertions | 0 | 0 | ripple |
-| wake | enable to decision | at most 3000 ns | 2505 ns | wake |
-| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 21.95 ns at the slow corner, its only corner | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.81 mV | offset |
-| current | VDDA and VRAIL average | at most 60 nA | 34.61 nA | power |
+| wake | enable to decision | at most 3000 ns | 2508 ns | wake |
+| decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 31.20 ns at the slow corner, its only corner | decide |
+| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.88 mV | offset |
+| current | VDDA and VRAIL average | at most 60 nA | 29.53 nA | power |
+| current_corners, current_hot (own) | the same at every corner, and at 105 C | at most 60 nA | 51.61 nA at the fast corner, 35.90 nA at 105 C | power |
 | function_typ | samples in error | 0 | 0 | monitor |
-| model_agree | model less transistors, untrimmed threshold | at most 10 mV | 6.75 mV | model |
+| model_agree | model less transistors, untrimmed threshold | at most 10 mV | 3.75 mV | model |
 | logic_bench, logic_reset | failed checks, unknown outputs, RTL and gates | 0 | 0, 0 | seq_tb |
 | logic_route | routing violations | 0 | 0 | seq_flow |
 | logic_setup, logic_hold | worst slack, slow and fast, 5% derate | at least 0 | 299.10 ns, 0.084 ns | seq_flow |
 | logic_power (reported) | sequencer power at 10 kHz | none | 55.6 nW | seq_flow |
-| kickback (stretch) | peak at TAP | at most 1 mV | 41.11 mV | kick |
-| hysteresis (own) | release less fall | 90 to 110 mV | 100.2 mV | hyst |
-| trim_range (own) | untrimmed threshold of the model | 2.78 to 3.02 V | 2.9000 V | model |
-| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.357 V | stress |
-| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.060 nA | start |
+| kickback (stretch) | peak at TAP | at most 1 mV | 39.50 mV | kick |
+| kick_early (own) | TAP less REFI, 10 ns before to 2 ns after FIRE | at most 1 mV | -0.27 mV | kick |
+| settle_diff (own) | TAP less REFI before FIRE, second sample | at most 200 uV | 22.9 uV (183.9 uV at slow) | settle |
+| hysteresis (own) | release less fall | 90 to 110 mV | 99.3 mV | hyst |
+| trim_range (own) | untrimmed threshold of the model | 2.78 to 3.02 V | 2.9005 V | model |
+| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.358 V | stress |
+| vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.0554 nA | start |
 
 ## Use
 
