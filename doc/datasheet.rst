@@ -34,7 +34,7 @@ The IP is idle 97% of the time, so its average current at 105 C is set by what l
 devices in this kit leak several nA per um of width at the fast corner, and their gates pass current too. The
 latch's logic, the mux's select inverters, the hysteresis buffer and the level shifter's EN inverter are
 therefore built from sg13_hv transistors, and the core's idle current at the fast corner is about 8.5 nA
-(schematic).
+(schematic, design notes, item 2.13).
 
 Every figure below names the run that made it and its source. "Extracted" means the whole analog core with the
 comparator, the latch, the trim mux and the hysteresis switch simulated from their extraction and the divider,

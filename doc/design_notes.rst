@@ -863,7 +863,9 @@ come from its own development decks with an rhigh stand-in for the divider.
    against 50 ns, because the thick-oxide gates are slow at 1.08 V and -40 C. The mux keeps its gate array
    unchanged, with every node total of the array within 1 aF of the earlier extraction, on the same 575 um2.
    The hysteresis switch grows from 49.3 to 59.3 um2, since the n-well of a thick-oxide PMOS keeps 0.62 um
-   from the NMOS inside ThickGateOx. Each block's configuration passes DRC, LVS and its row
+   from the NMOS inside ThickGateOx. Its first drawing failed M1.d, because the 0.26 um square gate pad of HYS
+   held too little Metal1, and both gate pads are now 0.26 x 0.4 um. Each block's configuration passes DRC,
+   LVS and its row
    (`signoff run signoff/NAME.toml` for each block, extracted).
 
 7. Model

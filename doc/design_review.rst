@@ -39,9 +39,10 @@ single benches at the configuration's tolerances.
        inputs by up to 0.1 V through the source-well and overlap capacitance, starving the pair at the slow
        corner.
      - high
-     - A weak PMOS keeper holds the tail node while EN is high, so FIRE moves it little.
+     - A weak PMOS keeper holds the tail node while EN is high, so FIRE moves it little. Between samples an
+       NMOS holds the tail at VSS (finding D3).
      - decide prints the step of TAP and REFI at FIRE (fire_step_tap_*_mv, fire_step_refi_*_mv) beside
-       t_dec_ns.
+       t_dec_ns; settle prints REFI's dip at EN (refi_en_mv) and holds the second sample's settling.
    * - R3
      - A reference that copies only the tap's resistance decays a common charge differently from TAP, leaving an
        error that follows the decision time and that one trim at 27 C cannot remove.
@@ -49,7 +50,8 @@ single benches at the configuration's tolerances.
      - rm_refin is a string of the divider's own rhigh sections, both ends on VREF, with a replica of the mux
        path and its off gates.
      - trim at every corner, at 1.2 V and 27 C and the four corners of supply and temperature (design notes,
-       item 4.22); kick prints the TAP and REFI excursions.
+       item 4.22); kick prints the TAP and REFI excursions, and row kick_early holds their difference just
+       after FIRE (finding D2).
    * - R4
      - At the fast corner the forward-biased source-well junction passes about 0.4 uA into each 1 Mohm input.
      - medium
@@ -83,8 +85,9 @@ single benches at the configuration's tolerances.
      - medium
      - The trim bench computes the code from the code-8 threshold and the step and bisects each point in a
        32 mV window, about 70 transients a run.
-     - CI wall time in the README. Open: with the model, the flow and their faults CI took 2013 s in the
-       clean-clone run of 66816f4 (design notes, item 4.26, and the item ci_time in signoff/pending).
+     - CI wall time in the README. Open: CI took 2013 s in the clean-clone run of 66816f4 and 2063 s in that
+       of c7d3bc6, with 1549 s between them for 4b76e1e (design notes, items 4.26 and 4.29, and the item
+       ci_time in signoff/pending).
    * - R9
      - With DEC held by the SR latch, a wake case on the same side as the sample before reads a time of zero.
      - low
@@ -124,7 +127,8 @@ single benches at the configuration's tolerances.
      - The hyst bench halves the rail's whole range, 2.7 to 3.6 V, with HYS low and high on the whole analog
        core at every corner, so a switch of either phase gives a figure in the same steps.
      - hysteresis and release rows of the project, the planted fault of the switch driven from the wrong
-       phase, and tests/test_samples.py, cases of a known switch of each sign.
+       phase (caught by the switch's own row ron_share since item 6.4 of the design notes), and
+       tests/test_samples.py, cases of a known switch of each sign.
    * - S3
      - A series PMOS with its gate on VSS in the level shifter's pull-down leg sees the whole 3.6 V rail across
        its own oxide while idle.
