@@ -142,15 +142,21 @@ The IP is specified over the conditions in the table below, which the three sign
 
 The kit's model cards give the sg13_hv devices a largest gate-source and drain-source voltage of 3.0 V, below
 the 3.6 V top of the rail. The level shifter and the divider's switch are stacked so that no sg13_hv device
-sees more than 3.0 V, which the stress bench checks up to the rail in the table below. No condition beyond the
-operating range has been simulated, so the operating range is also the limit of use.
+sees more than 3.0 V when VDDA is up before the rail rises, which is the order that the stress bench runs. The
+bench then loses VDDA with the rail up and holds that state, and the table below gives its figures. When VDDA
+rises while the rail is up, as in a rail-first power-up or a return of VDDA after a loss, the upper cascode of
+the level shifter's GN leg (XMCU) exceeds 3.0 V at the fast corner with a 3.6 V rail, because its gate (VCB)
+lags VDDA while its drain sits near the rail. This was seen in scratch decks outside the project's benches
+(design review, finding E1), and no bench of the project reads the device voltages in that order, so no figure
+is given for it. No condition beyond the operating range has been simulated, so the operating range is also the
+limit of use.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Limit
-     - Largest seen, typical / slow / fast
+     - Largest seen with VDDA up before the rail, typical / slow / fast
    * - VRAIL
      - 3.6 V
      - 3.3 / 2.7 / 3.6 V, the corner's rail
@@ -299,7 +305,7 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - not run
      - not run
    * - trip
-     - samples from the first below 2.90 V to FLAG
+     - samples from the first below 2.90 V to FLAG, rail falling from 3.00 to 2.80 V over 12 samples
      - at most 3
      - 3
      - 3
@@ -353,7 +359,7 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - not run
      - not run
    * - kickback (stretch)
-     - largest TAP excursion while FIRE is high
+     - largest TAP excursion while FIRE is high, good-rail decisions at a 2.90 V rail
      - at most 1 mV
      - 39.50 mV
      - 21.62 mV
@@ -389,12 +395,17 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - 2.9012 V
      - 2.9009 V
 
+A slower fall of the rail than the trip bench's delays FLAG by the samples that the rail takes to pass from 2.90 V
+to the trimmed threshold.
+
 The analog current divides into 6.43 nA on VDDA and 23.10 nA on VRAIL at the typical corner, 13.03 and 38.58 nA
 at the fast corner and 8.35 and 27.55 nA at typical with 105 C. Most of the rail's part is the divider's string
 current while EN is high, and between samples the core draws about 8.5 nA at the fast corner (schematic, design
 notes, item 2.13). The trim code is 8 at every corner in the trim bench. The earliest correct FIRE after EN, the
 margin for tap settling, is 1133 ns at the typical corner, 1680 ns at the slow and 664 ns at the fast one (`make
-curves`, bench fire). The kick bench splits its figure into the common-mode step of TAP and REFI over the first
+curves`, bench fire). The kick bench holds the rail at 2.90 V, above the trip point at every corner, so both of
+its samples are good-rail decisions, and a low-rail decision kicks more. The bench splits its figure into the
+common-mode step of TAP and REFI over the first
 3 ns after FIRE (26.51, 3.39 and 42.59 mV at typical, slow and fast), TAP less REFI where the comparator's
 outputs first part by 0.1 V (-7.32, -4.72 and -5.88 mV) and the peak of TAP after that point (29.09, 15.38 and
 32.17 mV). The decision time at the slow corner was 21.95 ns before the latch became thick-oxide and the wiring
@@ -678,8 +689,10 @@ beside a wide line is 0.35 um (comparator), and no wide line on Metal2 or above 
 Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the
 three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. CI runs it with every
 drawn block's own configuration and prints signoff/pending, which holds the one row not met, the stretch row
-kickback. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is up to
-43 mV at the fast corner.
+kickback. Its figures are those of good-rail decisions at a 2.90 V rail, and a low-rail decision kicks more. No
+isolation switch or charge cancel is built, and the common-mode step at FIRE alone is up to 43 mV at the fast
+corner. The stress bench raises VDDA before the rail, and no bench reads the sg13_hv device voltages when VDDA
+rises while the rail is up (section 4).
 
 The clean-clone CI run of c7d3bc6 passed in 2063 s on 8 cores, with the whole monitor and every drawn block at
 SIGNOFF PASS and every command run through on its first run, but over the 30 minutes that CI aims at. The run

@@ -14,7 +14,8 @@ caused and the bench or test that now covers it. Findings R1 to R12 come from th
 the second. T1 to T5 come from a review of the first transistor cut, which read its netlists, benches and the logs
 of a clean-clone CI run and reran single decks. D1 to D5 come from a review of the drawn core, which read the
 netlists, the comparator's layout script and extracted netlists, the benches and the design notes, and ran
-single benches at the configuration's tolerances.
+single benches at the configuration's tolerances. E1 comes from a review that read the datasheet against the
+benches and ran scratch decks.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +229,9 @@ single benches at the configuration's tolerances.
      - medium
      - The datasheet states the source that the figures assume and the disturbance per sample (section 5).
      - settle prints VREF's largest fall and rise before FIRE at every corner (vref_dip_mv, vref_rise_mv).
+   * - E1
+     - The datasheet gave the sg13_hv limit with no bench raising VDDA under a live rail, good-rail kickback
+       figures alone and a trip row without its slope.
+     - medium
+     - Each condition is named where its figure stands.
+     - none (documents only)

@@ -33,7 +33,7 @@ corners, the model beside the transistors and the sequencer's figures are in sec
 |---|---|---|---|---|
 | threshold | worst error after trim, 1.2 V and 27 C and the four supply and temperature corners | at most 30 mV | 4.0 mV | trim |
 | threshold_mc | worst error after trim, 30 samples | at most 30 mV | 11.9 mV (sample 26) | trim |
-| trip | samples to trip | at most 3 | 3 | trip |
+| trip | samples to trip, 3.00 to 2.80 V over 12 samples (a slower fall trips later) | at most 3 | 3 | trip |
 | no_false_trip | flag assertions | 0 | 0 | ripple |
 | wake | enable to decision | at most 3000 ns | 2508 ns | wake |
 | decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 31.20 ns at the slow corner, its only corner | decide |
@@ -46,12 +46,12 @@ corners, the model beside the transistors and the sequencer's figures are in sec
 | logic_route | routing violations | 0 | 0 | seq_flow |
 | logic_setup, logic_hold | worst slack, slow and fast, 5% derate | at least 0 | 299.10 ns, 0.084 ns | seq_flow |
 | logic_power (reported) | sequencer power at 10 kHz | none | 55.6 nW | seq_flow |
-| kickback (stretch) | peak at TAP | at most 1 mV | 39.50 mV | kick |
+| kickback (stretch) | peak at TAP, good-rail decision at a 2.90 V rail (a low-rail decision kicks more) | at most 1 mV | 39.50 mV | kick |
 | kick_early (own) | TAP less REFI, 10 ns before to 2 ns after FIRE | at most 1 mV | -0.27 mV | kick |
 | settle_diff (own) | TAP less REFI before FIRE, second sample | at most 200 uV | 22.9 uV (183.9 uV at slow) | settle |
 | hysteresis (own) | release less fall | 90 to 110 mV | 99.3 mV | hyst |
 | trim_range (own) | untrimmed threshold of the model | 2.78 to 3.02 V | 2.9005 V | model |
-| oxide (own) | largest sg13_hv gate voltage | at most 3.0 V | 2.358 V | stress |
+| oxide (own) | largest sg13_hv gate voltage, VDDA up before the rail rises (over 3.0 V at the fast corner when VDDA rises with the rail up, not benched) | at most 3.0 V | 2.358 V | stress |
 | vdda_lost (own) | rail current, VDDA lost | at most 10 nA | 0.0554 nA | start |
 
 ## Use
