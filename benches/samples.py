@@ -127,6 +127,10 @@ def point_label(vdd, temp):
     return f"{vdd:.2f}".replace(".", "v") + "_" + f"{temp:g}".replace("-", "m")
 
 
+def tap_offset_mv(rail):
+    return 1000 * (TAP_RATIO * rail - VREF)
+
+
 def print_points(points):
     for (vdd, temp), value in sorted(points.items()):
         print(f"thr_{point_label(vdd, temp)}c = {value:.5f}")
@@ -154,6 +158,7 @@ def trim(sim):
             points[(vdd, temp)] = sim.threshold(code, vdd, temp, centre=trimmed, window=POINT_WINDOW, steps=3)
     (vdd, temp), error = worst_error(points, TARGET)
     print(f"untrimmed_v = {untrimmed:.5f}")
+    print(f"vos_mv = {tap_offset_mv(untrimmed):.3f}")
     print(f"code = {code}")
     print_points(points)
     print(f"worst_vdd = {vdd:g}")
@@ -182,7 +187,7 @@ def hyst(sim):
 def offset(sim):
     rail = sim.threshold(8, steps=7)
     print(f"trip_v = {rail:.5f}")
-    print(f"vos_mv = {1000 * (TAP_RATIO * rail - VREF):.3f}")
+    print(f"vos_mv = {tap_offset_mv(rail):.3f}")
 
 
 def decide(sim):

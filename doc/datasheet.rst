@@ -280,7 +280,11 @@ The table below holds the figures of every row of the specification and of the p
 `.ci/run` on a clean clone of commit c7d3bc6 (8 cores, empty HOME, 2063 s), each at the configuration's
 tolerances and on its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical
 passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V,
-105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run.
+105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run. The
+offset_sigma figure comes from the trim bench's untrimmed search in `signoff sim signoff/rousemon.toml trim
+--corner typ` (extracted, on the working tree of commit f29ca9a before it was committed), since the offset
+bench of that CI run is no longer part of the sign-off, and its 30 samples gave 2.88 mV as the offset bench
+had (design notes, item 4.30).
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +333,7 @@ passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V r
      - 31.20 ns
      - not run
    * - offset_sigma
-     - tap-referred offset before trim, 30 mismatch samples
+     - tap-referred offset at the trim bench's untrimmed point, 30 mismatch samples
      - at most 8 mV (stretch 5 mV)
      - 2.88 mV
      - not run
@@ -497,7 +501,7 @@ core, extracted.
      - 1.74 mV
      - 2.02 mV
    * - offset sigma at the tap
-     - transistors, offset bench
+     - transistors, trim bench (the signoff sim run of section 8)
      - 2.88 mV
      - not run
      - not run
@@ -686,13 +690,13 @@ beside a wide line is 0.35 um (comparator), and no wide line on Metal2 or above 
 12. Verification
 ----------------
 
-Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the
-three corners, with 30 fixed-seed mismatch samples for threshold_mc and offset_sigma. CI runs it with every
-drawn block's own configuration and prints signoff/pending, which holds the one row not met, the stretch row
-kickback. Its figures are those of good-rail decisions at a 2.90 V rail, and a low-rail decision kicks more. No
-isolation switch or charge cancel is built, and the common-mode step at FIRE alone is up to 43 mV at the fast
-corner. The stress bench raises VDDA before the rail, and no bench reads the sg13_hv device voltages when VDDA
-rises while the rail is up (section 4).
+Every row of the specification has its bench, and `signoff run signoff/rousemon.toml` runs them all at the three
+corners, with 30 fixed-seed mismatch samples that the trim bench simulates once for threshold_mc and offset_sigma.
+CI runs it with every drawn block's own configuration and prints signoff/pending, which holds the one row not met,
+the stretch row kickback. Its figures are those of good-rail decisions at a 2.90 V rail, and a low-rail decision
+kicks more. No isolation switch or charge cancel is built, and the common-mode step at FIRE alone is up to 43 mV
+at the fast corner. The stress bench raises VDDA before the rail, and no bench reads the sg13_hv device voltages
+when VDDA rises while the rail is up (section 4).
 
 The clean-clone CI run of c7d3bc6 passed in 2063 s on 8 cores, with the whole monitor and every drawn block at
 SIGNOFF PASS and every command run through on its first run, but over the 30 minutes that CI aims at. The run

@@ -783,6 +783,18 @@ come from its own development decks with an rhigh stand-in for the divider.
    all                                14481
    ============  ======  ===========  =========
 
+4.30 Offset from the trim bench's samples
+   The offset bench searched each mismatch sample's untrimmed threshold at code 8 a second time, with seven
+   steps in the 64 mV window that the trim bench's first search takes with six. The locked offset rows now
+   read vos_mv from the trim bench, which prints it from that first search, and the offset bench has left the
+   whole monitor's configuration (it stays in the corner crossings). Its 30 runs summed to 1325 s of the
+   14481 s in the CI run of c7d3bc6. The six steps end in a 1 mV interval at the rail, 0.24 mV at the tap,
+   whose rounding adds about 0.07 mV rms to each sample. That is small beside the margins of 5.1 mV to the
+   8 mV limit and 2.1 mV to the 5 mV stretch row, so the step plan is kept. In `signoff sim
+   signoff/rousemon.toml trim --corner typ` on the working tree of commit f29ca9a (extracted, 31 runs, each
+   on its first attempt) the 30 samples gave a sigma of 2.88 mV, from -6.82 to +4.77 mV, as the offset bench
+   had, and threshold and threshold_mc read 4.0 and 11.9 mV (sample 26) as before.
+
 5. Corner crossings
 -------------------
 

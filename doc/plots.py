@@ -19,7 +19,7 @@ DPI = 90
 SOURCE = "drawn blocks extracted"
 USAGE = """usage:
     python3 doc/plots.py monitor   RUN/spec/monitor/CORNER/samples.txt OUT.png CORNER
-    python3 doc/plots.py offset    RUN/spec/offset OUT.png CORNER
+    python3 doc/plots.py offset    RUN/spec/trim OUT.png CORNER
     python3 doc/plots.py tempco    RUN/spec/tempco OUT.png
     python3 doc/plots.py overdrive RUN/spec/overdrive OUT.png"""
 CORNERS = ("typ", "slow", "fast")

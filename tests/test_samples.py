@@ -142,6 +142,15 @@ def test_trim_at_code_8_keeps_the_untrimmed_point(capsys):
     assert len(fake.steps) == 6 + 4 * 3
 
 
+def test_trim_gives_the_tap_offset_of_its_untrimmed_point(capsys):
+    fake = PointSession(2.9163, {})
+    samples.trim(samples.Simulator(fake, 1.2, 27))
+    printed = figures(capsys.readouterr().out)
+    assert printed["vos_mv"] == pytest.approx(1000 * (samples.TAP_RATIO * printed["untrimmed_v"] - samples.VREF),
+                                              abs=0.001)
+    assert printed["vos_mv"] == pytest.approx(1000 * (samples.TAP_RATIO * 2.9163 - samples.VREF), abs=0.25)
+
+
 def test_trim_follows_a_point_outside_its_window(capsys):
     fake = PointSession(2.9003, {(1.08, 105.0): 0.0090})
     samples.trim(samples.Simulator(fake, 1.2, 27))

@@ -37,7 +37,7 @@ corners, the model beside the transistors and the sequencer's figures are in sec
 | no_false_trip | flag assertions | 0 | 0 | ripple |
 | wake | enable to decision | at most 3000 ns | 2508 ns | wake |
 | decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 31.20 ns at the slow corner, its only corner | decide |
-| offset_sigma | tap-referred sigma, 30 samples | at most 8 mV, stretch 5 mV | 2.88 mV | offset |
+| offset_sigma | tap-referred sigma at the untrimmed point, 30 samples | at most 8 mV, stretch 5 mV | 2.88 mV (signoff sim run of the trim bench, datasheet section 8) | trim |
 | current | VDDA and VRAIL average | at most 60 nA | 29.53 nA | power |
 | current_corners, current_hot (own) | the same at every corner, and at 105 C | at most 60 nA | 51.61 nA at the fast corner, 35.90 nA at 105 C | power |
 | function_typ | samples in error | 0 | 0 | monitor |
