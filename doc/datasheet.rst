@@ -276,15 +276,15 @@ code 8.
 8. Results
 ----------
 
-The table below holds the figures of every row of the specification and of the project's own rows, from
-`.ci/run` on a clean clone of commit c7d3bc6 (8 cores, empty HOME, 2063 s), each at the configuration's
-tolerances and on its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical
-passives and a 3.3 V rail. Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V,
-105 C, bcs passives and a 3.6 V rail. Where a row holds at fewer corners the others were not run. The
-offset_sigma figure comes from the trim bench's untrimmed search in `signoff sim signoff/rousemon.toml trim
---corner typ` (extracted, on the working tree of commit f29ca9a before it was committed), since the offset
-bench of that CI run is no longer part of the sign-off, and its 30 samples gave 2.88 mV as the offset bench
-had (design notes, item 4.30).
+The table below holds the figures of every row of the specification and of the project's own rows, from `.ci/run`
+on a clean clone of commit c7d3bc6 (8 cores, empty HOME, 2063 s), each at the configuration's tolerances and on
+its first run. The whole-core rows are extracted. Typical is tt, 1.2 V, 27 C, typical passives and a 3.3 V rail.
+Slow is ss, 1.08 V, -40 C, wcs passives and a 2.7 V rail. Fast is ff, 1.32 V, 105 C, bcs passives and a 3.6 V
+rail. Where a row holds at fewer corners the others were not run. The offset_sigma figure comes from the trim
+bench's untrimmed search in `signoff sim signoff/rousemon.toml trim --corner typ` (extracted, on the working tree
+of commit f29ca9a before it was committed), since the offset bench of that CI run is no longer part of the
+sign-off, and its 30 samples gave 2.88 mV as the offset bench had. The clean-clone CI run of 30921d4 gave the same
+2.88 mV and every other figure of the table to the printed digit (design notes, item 4.30).
 
 .. list-table::
    :header-rows: 1
@@ -699,9 +699,12 @@ at the fast corner. The stress bench raises VDDA before the rail, and no bench r
 when VDDA rises while the rail is up (section 4).
 
 The clean-clone CI run of c7d3bc6 passed in 2063 s on 8 cores, with the whole monitor and every drawn block at
-SIGNOFF PASS and every command run through on its first run, but over the 30 minutes that CI aims at. The run
-of 4b76e1e took 1549 s with two runs at the slow corner on their second attempt, and the same trim decks ran
-39% slower in the later run (design notes, item 4.29).
+SIGNOFF PASS and every command run through on its first run, but over the 30 minutes that CI aims at. The run of
+4b76e1e took 1549 s with two runs at the slow corner on their second attempt, and the same trim decks ran 39%
+slower in the later run (design notes, item 4.29). The clean-clone CI run of 30921d4, without the offset bench,
+passed in 1014 s with the same figures and every command run on its first attempt, but the trim decks, unchanged
+since c7d3bc6, ran about twice as fast as in that run, and its 6192 s of simulation would not fit in 30 minutes on
+2 cores by arithmetic (design notes, item 4.30).
 
 Four faults are planted as patches, each applied by signoff to a copy of the project in CI. A one-of-three vote
 in the sequencer must fail the sequencer's testbench and an Rb drawn 112.97 um long instead of 124.97 um the

@@ -795,6 +795,14 @@ come from its own development decks with an rhigh stand-in for the divider.
    on its first attempt) the 30 samples gave a sigma of 2.88 mV, from -6.82 to +4.77 mV, as the offset bench
    had, and threshold and threshold_mc read 4.0 and 11.9 mV (sample 26) as before.
 
+   `.ci/run` on a clean clone of commit 30921d4 (8 cores, empty HOME) then passed in 1014 s (spec check
+   928 s, faults 75 s), with the whole monitor and every drawn block at SIGNOFF PASS, each of the 68 command
+   runs of the whole monitor's spec check on its first attempt, and every figure of the run of c7d3bc6 to the
+   printed digit. The runs summed to 6192 s against 14481 s. The offset bench accounts for 1325 s of that
+   difference, and the rest is the machine: the 33 trim runs, unchanged, summed to 1804 s against 3861 s,
+   and the slow corner's ripple run took 869 s against 1831 s. Spread over 2 cores the same runs need at
+   least 3096 s (by arithmetic, not run), so CI's time stays an open item.
+
 5. Corner crossings
 -------------------
 

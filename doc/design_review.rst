@@ -87,8 +87,8 @@ benches and ran scratch decks.
      - The trim bench computes the code from the code-8 threshold and the step and bisects each point in a
        32 mV window, about 70 transients a run.
      - CI wall time in the README. Open: CI took 2013 s in the clean-clone run of 66816f4 and 2063 s in that
-       of c7d3bc6, with 1549 s between them for 4b76e1e (design notes, items 4.26 and 4.29, and the item
-       ci_time in signoff/pending).
+       of c7d3bc6, with 1549 s between them for 4b76e1e, and 1014 s for 30921d4 on a faster machine (design
+       notes, items 4.26, 4.29 and 4.30, and the item ci_time in signoff/pending).
    * - R9
      - With DEC held by the SR latch, a wake case on the same side as the sample before reads a time of zero.
      - low

@@ -23,11 +23,13 @@ average.
 
 The table below holds the figures at the typical corner (tt, 1.2 V, 27 C, 3.3 V rail) from `.ci/run` on a clean
 clone of commit c7d3bc6, 8 cores and an empty HOME, which passed in 2063 s, over the 30 minutes that CI aims at
-(design notes, item 4.29). The comparator, the latch, the trim mux and the hysteresis switch are drawn and
-simulated from their extraction, the divider, level shifter and reference replica are schematics with estimated
-wiring, and the whole-circuit benches hold the sequencer as the kit's standard cells. Every figure comes from a
-run at the configuration's tolerances, and every command run got through on its first run. The slow and fast
-corners, the model beside the transistors and the sequencer's figures are in sections 8 to 10 of the datasheet.
+(design notes, item 4.29). The clean-clone run of 30921d4, which takes the offset from the trim bench, gave every
+figure of the table again and passed in 1014 s on a faster machine (design notes, item 4.30). The comparator, the
+latch, the trim mux and the hysteresis switch are drawn and simulated from their extraction, the divider, level
+shifter and reference replica are schematics with estimated wiring, and the whole-circuit benches hold the
+sequencer as the kit's standard cells. Every figure comes from a run at the configuration's tolerances, and every
+command run got through on its first run. The slow and fast corners, the model beside the transistors and the
+sequencer's figures are in sections 8 to 10 of the datasheet.
 
 | Row | Figure | Limit | Typical | Bench |
 |---|---|---|---|---|
@@ -37,7 +39,7 @@ corners, the model beside the transistors and the sequencer's figures are in sec
 | no_false_trip | flag assertions | 0 | 0 | ripple |
 | wake | enable to decision | at most 3000 ns | 2508 ns | wake |
 | decision_time | FIRE to DEC, 1 mV | at most 50 ns (slow corner) | 31.20 ns at the slow corner, its only corner | decide |
-| offset_sigma | tap-referred sigma at the untrimmed point, 30 samples | at most 8 mV, stretch 5 mV | 2.88 mV (signoff sim run of the trim bench, datasheet section 8) | trim |
+| offset_sigma | tap-referred sigma at the untrimmed point, 30 samples | at most 8 mV, stretch 5 mV | 2.88 mV (trim bench, CI run of 30921d4) | trim |
 | current | VDDA and VRAIL average | at most 60 nA | 29.53 nA | power |
 | current_corners, current_hot (own) | the same at every corner, and at 105 C | at most 60 nA | 51.61 nA at the fast corner, 35.90 nA at 105 C | power |
 | function_typ | samples in error | 0 | 0 | monitor |
